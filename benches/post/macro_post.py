@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+"""Macro bench figures"""
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+CYCLE = 10e-9
+READS_EXPECTED = 8
+BITS = 8
+CELLS = 16
+STAGE_USER = 0
+KIND_WRITE, KIND_READ = 1, 2
+RULE_BELOW_CODE0 = 0.035
+
+
+class MacroError(Exception):
+    pass
+
+
+def parse_log(text):
+    """Read the control section's event lines."""
+    log = {"vdd": None, "caldone": None, "ops": [], "levels": [], "sweepend": None}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0] not in ("MACRO", "CALDONE", "OP", "LEVEL", "SWEEPEND"):
+            continue
+        try:
+            if fields[0] == "MACRO":
+                log["vdd"] = float(fields[2])
+            elif fields[0] == "CALDONE":
+                log["caldone"] = (int(float(fields[1])), float(fields[2]))
+            elif fields[0] == "OP":
+                values = [float(value) for value in fields[1:]]
+                if len(values) != 15:
+                    raise ValueError("OP needs 15 fields")
+                log["ops"].append({"stage": int(values[0]), "edge": int(values[1]), "kind": int(values[2]),
+                                   "word": int(values[3]), "data": int(values[4]), "time": values[5],
+                                   "rail": values[6], "dout": values[7:15]})
+            elif fields[0] == "LEVEL":
+                values = [float(value) for value in fields[1:]]
+                if len(values) != 3 + CELLS:
+                    raise ValueError("LEVEL needs 19 fields")
+                log["levels"].append({"target": values[1], "rail": values[2],
+                                      "fails": [int(value) for value in values[3:]]})
+            else:
+                log["sweepend"] = int(float(fields[1]))
+        except (ValueError, IndexError) as error:
+            raise MacroError(f"line {number} is garbled: {line.strip()!r} ({error})")
+    if log["vdd"] is None or log["caldone"] is None:
+        raise MacroError("the log has no MACRO or CALDONE line, so the deck did not run to its end")
+    return log
+
+
+def read_wave(path):
+    """Read a wrdata file with vector names in its first line."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MacroError(f"{path.name} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MacroError(f"{path.name} is too short")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MacroError(f"{path.name} is garbled ({error})")
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MacroError(f"{path.name} has rows that do not match its {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def bit_errors(ops, vdd, calibrated=True):
+    """Count read bits that differ from what the user test wrote, missing reads counting as all wrong."""
+    if not calibrated:
+        return READS_EXPECTED * BITS
+    user = [op for op in ops if op["stage"] == STAGE_USER]
+    memory = {}
+    errors = 0
+    reads = 0
+    for index, op in enumerate(user):
+        if op["kind"] == KIND_WRITE:
+            memory[op["word"]] = op["data"]
+        elif op["kind"] == KIND_READ:
+            if index + 1 >= len(user):
+                continue
+            expected = memory.get(op["word"])
+            sampled = user[index + 1]["dout"]
+            reads += 1
+            errors += sum(1 for value in sampled if expected is None or (value > vdd / 2) != bool(expected))
+    return errors + (READS_EXPECTED - min(reads, READS_EXPECTED)) * BITS
+
+
+def crossing(time, signal, level, start, stop, rising=None):
+    """First time in [start, stop] where the signal crosses level, by linear interpolation."""
+    inside = np.where((time >= start) & (time <= stop))[0]
+    for index in inside[:-1]:
+        before, after = signal[index] - level, signal[index + 1] - level
+        if before == 0 or before * after < 0:
+            if rising is True and after < before:
+                continue
+            if rising is False and after > before:
+                continue
+            share = 0.0 if before == after else before / (before - after)
+            return time[index] + share * (time[index + 1] - time[index])
+    return None
+
+
+def read_access(wave, read_times, vdd, bits=BITS):
+    """Worst time from the clock's rising edge to a toggling sense output, over the given reads."""
+    time = wave["time"]
+    worst = None
+    for edge in read_times:
+        clock = crossing(time, wave["v(clk)"], vdd / 2, edge - 1e-9, edge + 0.2e-9, rising=True)
+        if clock is None:
+            raise MacroError(f"no rising clock edge near {edge * 1e9:.2f} ns")
+        for bit in range(bits):
+            signal = wave[f"v(xdut.rd{bit})"]
+            before = np.interp(clock, time, signal) > vdd / 2
+            after = np.interp(clock + CYCLE * 0.95, time, signal) > vdd / 2
+            if before == after:
+                continue
+            output = crossing(time, signal, vdd / 2, clock, clock + CYCLE)
+            access = output - clock
+            worst = access if worst is None else max(worst, access)
+    if worst is None:
+        raise MacroError("no sense output toggled in the reads, so read access cannot be measured")
+    return worst
+
+
+def mean_power(wave, start, stop, vdd):
+    """Mean supply power over a window, from the supply source's current."""
+    time = wave["time"]
+    inside = (time >= start) & (time <= stop)
+    if stop <= start or inside.sum() < 10:
+        raise MacroError("the power window holds too few points")
+    current = -wave["i(vvdd)"][inside]
+    energy = np.trapezoid(current, time[inside]) * vdd
+    return energy / (time[inside][-1] - time[inside][0])
+
+
+def code_levels(wave, vdd):
+    """Rail level just before each word-line pulse, grouped by the code on the CODE pins."""
+    time = wave["time"]
+    clock = wave["v(clk)"]
+    word_line = wave["v(xdut.wl15)"]
+    levels = {}
+    index = 1
+    while index < len(time):
+        if clock[index - 1] < vdd / 2 <= clock[index]:
+            edge = time[index]
+            rises = crossing(time, word_line, 0.1 * max(wave["v(vdd_wl)"][index], 0.3), edge, edge + 3e-9, rising=True)
+            if rises is not None:
+                code = sum((wave[f"v(code{bit})"][index] > vdd / 2) << bit for bit in range(4))
+                levels.setdefault(code, []).append(np.interp(edge, time, wave["v(vdd_wl)"]))
+        index += 1
+    return {code: float(np.median(values)) for code, values in levels.items()}
+
+
+def sweep_thresholds(levels):
+    """Each cell's threshold: the lowest level from which every higher scanned level passes."""
+    if not levels:
+        raise MacroError("the sweep judged no level")
+    ordered = sorted(levels, key=lambda level: -level["rail"])
+    thresholds = []
+    again = 0
+    for cell in range(CELLS):
+        passes = [level["fails"][cell] == 0 for level in ordered]
+        threshold = None
+        for level, passed in zip(ordered, passes):
+            if not passed:
+                break
+            threshold = level["rail"]
+        first_fail = passes.index(False) if False in passes else None
+        if first_fail is not None and any(passes[first_fail:]):
+            again += 1
+        thresholds.append(threshold)
+    return thresholds, again
+
+
+def margin(v_lock, weakest, v_code0):
+    """Margin of the locked level over the weakest threshold, by the locked row's rule below code 0."""
+    effective = weakest if weakest >= v_code0 else v_code0 - RULE_BELOW_CODE0
+    return v_lock - effective
+
+
+def main(folder):
+    folder = pathlib.Path(folder)
+    log_path = folder / "run.log"
+    if not log_path.exists():
+        raise MacroError("run.log is missing")
+    log = parse_log(log_path.read_text(errors="replace"))
+    vdd = log["vdd"]
+    calibrated = log["caldone"][0] == 1
+    wave = read_wave(folder / "macro_wave.txt")
+    print(f"macro post: vdd {vdd} V, calibrated {calibrated}, {len(log['ops'])} ops, {len(log['levels'])} sweep levels")
+
+    # function
+    print(f"bit_errors = {bit_errors(log['ops'], vdd, calibrated)}")
+    end = wave["time"][-1]
+    cal_err = int(wave["v(cal_err)"][-1] > vdd / 2)
+    code = sum((wave[f"v(code{bit})"][-1] > vdd / 2) << bit for bit in range(4))
+    print(f"cal_err = {cal_err}")
+    print(f"code_locked = {code}")
+    if not calibrated:
+        return
+
+    # read access and power over the user test
+    user = [op for op in log["ops"] if op["stage"] == STAGE_USER]
+    read_times = [op["time"] for op in user if op["kind"] == KIND_READ]
+    print(f"t_read_ns = {read_access(wave, read_times, vdd) * 1e9:.4f}")
+    start = user[0]["time"]
+    stop = user[-1]["time"]
+    if stop > end:
+        raise MacroError("the waveform ends before the user test")
+    print(f"p_analog_mw = {mean_power(wave, start, stop, vdd) * 1e3:.5f}")
+
+    # levels of the codes seen during the search, and the locked level
+    levels = code_levels(wave, vdd)
+    for visited in sorted(levels):
+        print(f"v_code{visited}_mv = {levels[visited] * 1e3:.2f}")
+    writes = [op["rail"] for op in user if op["kind"] == KIND_WRITE]
+    v_lock = float(np.median(writes))
+    print(f"v_lock_mv = {v_lock * 1e3:.2f}")
+    if 0 in levels:
+        v_code0 = levels[0]
+        print("v_code0 measured during the search")
+    else:
+        lowest = min(levels)
+        v_code0 = levels[lowest] - 0.025 * lowest
+        print(f"v_code0 estimated from code {lowest} less nominal steps")
+    print(f"v_code0_est_mv = {v_code0 * 1e3:.2f}")
+
+    # direct sweep
+    thresholds, again = sweep_thresholds(log["levels"])
+    if any(threshold is None for threshold in thresholds):
+        weakest = max(level["rail"] for level in log["levels"]) + 0.025
+        print("a cell failed at the top of the sweep")
+    else:
+        weakest = max(thresholds)
+    print(f"thr_weakest_mv = {weakest * 1e3:.2f}")
+    print(f"cells_pass_fail_pass = {again}")
+    print(f"sweep_levels = {len(log['levels'])}")
+    print(f"wl_margin_mv = {margin(v_lock, weakest, v_code0) * 1e3:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MacroError as error:
+        print(f"macro post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+* VDD_WL regulator code steps
+.include cells/vddwl_reg.spice
+.option method=gear reltol=1e-4
+
+* supply and reference
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vreference reference 0 {vref}
+xrref reference vref 0 rppd w=1u l=3.62u
+
+* code sequence, 600 ns a code from 1 us on
+* Codes 0 to 15 one step at a time, then 15 to 0, 0 to 15, and 15 down to 0 one step at a time.
+vcode0 code0_in 0 pwl(
++ 0n 0  1000n 0  1000.1n {vdd}  1600n {vdd}  1600.1n 0  2200n 0
++ 2200.1n {vdd}  2800n {vdd}  2800.1n 0  3400n 0  3400.1n {vdd}  4000n {vdd}
++ 4000.1n 0  4600n 0  4600.1n {vdd}  5200n {vdd}  5200.1n 0  5800n 0
++ 5800.1n {vdd}  6400n {vdd}  6400.1n 0  7000n 0  7000.1n {vdd}  7600n {vdd}
++ 7600.1n 0  8200n 0  8200.1n {vdd}  8800n {vdd}  8800.1n 0  9400n 0
++ 9400.1n {vdd}  10000n {vdd}  10000.1n 0  10600n 0  10600.1n {vdd}  11200n {vdd}
++ 11200.1n 0  11800n 0  11800.1n {vdd}  12400n {vdd}  12400.1n 0  13000n 0
++ 13000.1n {vdd}  13600n {vdd}  13600.1n 0  14200n 0  14200.1n {vdd}  14800n {vdd}
++ 14800.1n 0  15400n 0  15400.1n {vdd}  16000n {vdd}  16000.1n 0  16600n 0
++ 16600.1n {vdd}  17200n {vdd}  17200.1n 0  17800n 0  17800.1n {vdd}  18400n {vdd}
++ 18400.1n 0  19000n 0  19000.1n {vdd}  19600n {vdd}  19600.1n 0)
+vcode1 code1_in 0 pwl(
++ 0n 0  1600n 0  1600.1n {vdd}  2800n {vdd}  2800.1n 0  4000n 0
++ 4000.1n {vdd}  5200n {vdd}  5200.1n 0  6400n 0  6400.1n {vdd}  7600n {vdd}
++ 7600.1n 0  8800n 0  8800.1n {vdd}  10000n {vdd}  10000.1n 0  10600n 0
++ 10600.1n {vdd}  11800n {vdd}  11800.1n 0  13000n 0  13000.1n {vdd}  14200n {vdd}
++ 14200.1n 0  15400n 0  15400.1n {vdd}  16600n {vdd}  16600.1n 0  17800n 0
++ 17800.1n {vdd}  19000n {vdd}  19000.1n 0)
+vcode2 code2_in 0 pwl(
++ 0n 0  2800n 0  2800.1n {vdd}  5200n {vdd}  5200.1n 0  7600n 0
++ 7600.1n {vdd}  10000n {vdd}  10000.1n 0  10600n 0  10600.1n {vdd}  13000n {vdd}
++ 13000.1n 0  15400n 0  15400.1n {vdd}  17800n {vdd}  17800.1n 0)
+vcode3 code3_in 0 pwl(
++ 0n 0  5200n 0  5200.1n {vdd}  10000n {vdd}  10000.1n 0  10600n 0
++ 10600.1n {vdd}  15400n {vdd}  15400.1n 0)
+vext ext_in 0 0
+
+* code and ext_wl through the input buffers
+xbuf0 code0_in code0 vdd 0 io_buf
+xbuf1 code1_in code1 vdd 0 io_buf
+xbuf2 code2_in code2 vdd 0 io_buf
+xbuf3 code3_in code3 vdd 0 io_buf
+xbufext ext_in ext_wl vdd 0 io_buf
+
+* regulator
+xreg vddwl vref code3 code2 code1 code0 ext_wl vdd 0 vddwl_reg
+
+* seventeen word-line drivers
+xload1 vdd wl_xload1 vddwl 0 wl_driver
+xload2 vdd wl_xload2 vddwl 0 wl_driver
+xload3 vdd wl_xload3 vddwl 0 wl_driver
+xload4 vdd wl_xload4 vddwl 0 wl_driver
+xload5 vdd wl_xload5 vddwl 0 wl_driver
+xload6 vdd wl_xload6 vddwl 0 wl_driver
+xload7 vdd wl_xload7 vddwl 0 wl_driver
+xload8 vdd wl_xload8 vddwl 0 wl_driver
+xload9 vdd wl_xload9 vddwl 0 wl_driver
+xload10 vdd wl_xload10 vddwl 0 wl_driver
+xload11 vdd wl_xload11 vddwl 0 wl_driver
+xload12 vdd wl_xload12 vddwl 0 wl_driver
+xload13 vdd wl_xload13 vddwl 0 wl_driver
+xload14 vdd wl_xload14 vddwl 0 wl_driver
+xload15 vdd wl_xload15 vddwl 0 wl_driver
+xload16 vdd wl_xload16 vddwl 0 wl_driver
+xload17 vdd wl_xload17 vddwl 0 wl_driver
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vddwl code0 code1 code2 code3 supply i(vsupply)
+
+* run the sequence and write it for the post script
+tran 0.2n 20.2u 0 2n
+wrdata step_wave.txt v(vddwl) v(code0) v(code1) v(code2) v(code3)
+
+* report the supply current at code 15, for power
+meas tran i_supply avg i(vsupply) from=9.9u to=10.0u
+meas tran v_supply avg v(supply) from=9.9u to=10.0u
+let p_uw = -i_supply*v_supply*1e6
+echo "p_code15_uw = $&p_uw"
+.endc
+.end

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked cases through it by hand, and a
+second reading of the plan added three cases (R1 to R3). Each finding is kept here with the test or
+run that covers it. A finding that no run covers yet is marked pending, and its row is in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Two steps of 27.5 mV, 3 mV of pulse droop and 2.6 mV of settling residue add up to more
+       than the 55 mV window, so a threshold just under code 0 can lock code 2.
+     - serious
+     - Steps of 25 +- 1 mV, residue under 0.5 mV before a trial (N_SETTLE of 60 cycles, at least
+       the measured settling to 0.5 mV), and a sweep that forces the rail through 1 kOhm with the
+       10 pF in place. Thresholds and the locked level are both the rail just before the pulse.
+     - reg_step prints every step and ``t_settle_fine_ns``; the macro bench prints
+       ``wl_margin_mv``. Steps and residue are met at tt only (pending at ss_cold and ff_hot).
+   * - DR2
+     - A plain 5T OTA loop cannot reach 50 degrees without losing step accuracy.
+     - serious
+     - Miller capacitor with a nulling rppd from VDD_WL to the pass gate, pass sized for 105 mV
+       at ss_cold code 15.
+     - reg_loop over all codes (70.6 degrees worst at tt). The loop gain of 40 dB at every code
+       is not met (30 dB at tt, 17 dB at ss_cold): pending.
+   * - DR3
+     - A sweep that starts a level with the cell already holding the first write's value reports
+       the lower direction.
+     - serious
+     - Before every level each cell holds the opposite state, written at 0.975 V when it does not
+       already hold it (checked on the storage nodes). Each level is judged on ~P, P, ~P, P, and a
+       threshold is the lowest level from which every higher level passes.
+     - tests/test_sweep_asym.py (a cell made asymmetric by a series gate source in both signs, the
+       answer is the higher direction), and the count of cells that pass, fail and pass again
+       printed by the macro bench.
+   * - DR4
+     - The search starting before the rail is up raises CAL_ERR on a good cell, and cells left
+       holding ~P let a trial pass wrongly.
+     - serious
+     - N_START of 128 cycles, read-back of the initial pattern with one retry, RST_N low for 1 us
+       after the ramp.
+     - The controller testbench (a rail that comes up 125 cycles late, retry cases) and the macro
+       bench, whose row 15 powers up holding ~P.
+   * - DR5
+     - The read-access budget was closed at -20 C only.
+     - serious
+     - Transistor path budgeted at 2.1 ns at ss_cold, replica bit line on VDD_WL for SAE.
+     - read_access at ss_cold at -20 C and 85 C: pending.
+   * - DR6
+     - The CI budget did not add up.
+     - serious
+     - Two samples for the macro rows and a time budget a run.
+     - The macro run at tt was timed; its time and cycle count are in the README.
+   * - DR7
+     - Finite OTA gain leaves a level error that moves with corner, so a threshold near code 0 is
+       judged against the wrong level.
+     - serious
+     - The macro bench judges a threshold against the measured level of code 0, and reg_step
+       prints every settled level and ``level_error_mv``.
+     - reg_step: 2.5 mV at tt, 31.6 mV at ff_hot: pending.
+   * - DR8
+     - Bit-line power over the array's share because the word line stays high to the clock edge.
+     - minor
+     - The word line of a read ends right after SAE.
+     - analog_power at tt.
+   * - R1
+     - No row checks the absolute level of VDD_WL, so a regulator that cannot bring code 0 below
+       0.75 V at ff_hot still passes cal_margin while the real margin is 100 mV.
+     - serious
+     - The project's own row reg_level holds ``reg_step.level_error_mv`` to 15 mV at every
+       corner.
+     - reg_level: met at tt, missed at ff_hot (31.6 mV) and ss_cold (15.0 mV): pending.
+   * - R2
+     - The direct sweep reads back at the trial level, so an SAE fault below some level looks like
+       a write threshold and the sweep agrees with a wrong lock.
+     - serious
+     - The sweep judges every write on the cells' storage nodes. The search still reads at the
+       trial level.
+     - The macro bench's sweep, and tests/test_sweep_asym.py, which judges the same way.
+   * - R3
+     - The model's reference sweep leaves out the write path, so model and reference agree while
+       both are 60 mV off the macro.
+     - serious
+     - The model's reference sweep must write through wl_driver, write_driver, colmux2, the
+       bit-line load and the 10 pF rail, with the pulse timing of sram_crit.
+     - Pending: the model is not built yet.

@@ -1,0 +1,15 @@
+#!/usr/bin/env bash
+# Machine set-up
+set -euo pipefail
+
+# check the tools that the kit machine provides
+for tool in ngspice iverilog vvp yosys signoff make; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool is missing"; exit 1; }
+done
+[ -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" ] \
+    || { echo "setup: the IHP SG13G2 kit is missing under ${PDK_ROOT:-/opt/pdk}"; exit 1; }
+
+# install the Python packages that the benches and tests import
+echo "setup: installing Python packages"
+PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install --quiet numpy pytest
+echo "setup: done"

@@ -1,0 +1,146 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, load_post
+
+post = load_post("macro_post")
+VDD = 1.2
+
+
+def op(kind, word, data, dout, stage=0, time=0.0, rail=0.8):
+    return {"stage": stage, "edge": 0, "kind": kind, "word": word, "data": data, "time": time,
+            "rail": rail, "dout": [dout] * 8}
+
+
+def user_test(read_values):
+    """Alternating writes and reads of P and ~P, each read answered by read_values in turn."""
+    sequence = [(1, 0, 1), (2, 0, 0), (1, 1, 0), (2, 1, 0), (1, 0, 0), (2, 0, 0), (1, 1, 1), (2, 1, 0)] * 2
+    ops = []
+    answers = iter(read_values)
+    previous_read = False
+    for kind, word, data in sequence:
+        ops.append(op(kind, word, data, next(answers) if previous_read else 0.0))
+        previous_read = kind == 2
+    ops.append(op(0, 0, 0, next(answers)))
+    return ops
+
+
+def test_bit_errors_clean_and_flipped():
+    print("bit errors of a clean read-back and of one flipped word")
+    good = [VDD, 0.0, 0.0, VDD] * 2
+    assert post.bit_errors(user_test(good), VDD) == 0
+    assert post.bit_errors(user_test([VDD, VDD, 0.0, VDD] * 2), VDD) == 16
+
+
+def test_bit_errors_single_bit():
+    ops = user_test([VDD, 0.0, 0.0, VDD] * 2)
+    ops[2]["dout"][3] = 0.0
+    assert post.bit_errors(ops, VDD) == 1
+
+
+def test_bit_errors_missing_reads_and_no_calibration():
+    print("missing reads count as wrong bits")
+    ops = user_test([VDD, 0.0, 0.0, VDD] * 2)[:4]
+    assert post.bit_errors(ops, VDD) == 8 * 7
+    assert post.bit_errors(user_test([VDD, 0.0, 0.0, VDD] * 2), VDD, calibrated=False) == 64
+
+
+def synthetic_wave(access_times, period=10e-9):
+    """A clock with one toggling sense output per cycle, delayed by the given access times."""
+    time = np.arange(0, period * (len(access_times) + 2), 10e-12)
+    clock = np.where((time % period) < period / 2, VDD, 0.0)
+    wave = {"time": time, "v(clk)": clock}
+    level = 0.0
+    output = np.zeros_like(time)
+    for cycle, access in enumerate(access_times, start=1):
+        level = VDD - level
+        output[time >= cycle * period + access] = level
+    for bit in range(8):
+        wave[f"v(xdut.rd{bit})"] = output.copy()
+    return wave
+
+
+def test_read_access_known_value():
+    print("read access of 2.5 ns and 1.25 ns cycles")
+    wave = synthetic_wave([2.5e-9])
+    assert post.read_access(wave, [10e-9], VDD) == pytest.approx(2.5e-9, abs=20e-12)
+
+
+def test_read_access_takes_worst_in_both_orders():
+    for accesses in ([2.0e-9, 3.0e-9], [3.0e-9, 2.0e-9]):
+        wave = synthetic_wave(accesses)
+        assert post.read_access(wave, [10e-9, 20e-9], VDD) == pytest.approx(3.0e-9, abs=20e-12)
+
+
+def test_read_access_from_rising_edge_only():
+    print("a falling clock edge must not be taken as the start")
+    wave = synthetic_wave([7.0e-9])
+    assert post.read_access(wave, [10e-9], VDD) == pytest.approx(7.0e-9, abs=20e-12)
+
+
+def test_read_access_without_toggle_fails():
+    wave = synthetic_wave([2.0e-9])
+    for bit in range(8):
+        wave[f"v(xdut.rd{bit})"][:] = 0.0
+    with pytest.raises(post.MacroError):
+        post.read_access(wave, [10e-9], VDD)
+
+
+def test_mean_power_known_value():
+    time = np.linspace(0, 100e-9, 1001)
+    wave = {"time": time, "i(vvdd)": np.full_like(time, -0.5e-3)}
+    assert post.mean_power(wave, 10e-9, 90e-9, VDD) == pytest.approx(0.6e-3, rel=1e-6)
+    wave["i(vvdd)"] = np.where(time < 50e-9, -1.0e-3, 0.0)
+    assert post.mean_power(wave, 0, 100e-9, VDD) == pytest.approx(0.6e-3, rel=2e-2)
+
+
+def level(rail, failing):
+    return {"target": rail, "rail": rail, "fails": [1 if cell in failing else 0 for cell in range(16)]}
+
+
+def test_sweep_threshold_is_lowest_level_with_all_above_passing():
+    print("weakest threshold and a cell that passes again")
+    levels = [level(0.750, []), level(0.725, [3]), level(0.7225, [3, 5]), level(0.720, [5]), level(0.7175, [5, 3])]
+    thresholds, again = post.sweep_thresholds(levels)
+    assert thresholds[3] == pytest.approx(0.750)
+    assert thresholds[5] == pytest.approx(0.725)
+    assert thresholds[0] == pytest.approx(0.7175)
+    assert again == 1
+    assert max(thresholds) == pytest.approx(0.750)
+
+
+def test_sweep_order_of_levels_does_not_matter():
+    levels = [level(0.7175, [5, 3]), level(0.750, []), level(0.720, [5]), level(0.725, [3]), level(0.7225, [3, 5])]
+    thresholds, again = post.sweep_thresholds(levels)
+    assert max(thresholds) == pytest.approx(0.750)
+    assert again == 1
+
+
+def test_margin_rule_below_code0():
+    print("margin over the weakest threshold, and the rule below code 0")
+    assert post.margin(0.750, 0.715, 0.600) == pytest.approx(0.035)
+    assert post.margin(0.600, 0.550, 0.601) == pytest.approx(0.034)
+    assert post.margin(0.625, 0.550, 0.601) == pytest.approx(0.059)
+
+
+def test_parse_log_rejects_garbled_and_short():
+    with pytest.raises(post.MacroError):
+        post.parse_log("MACRO vdd 1.2\nCALDONE 1 5e-6\nOP 0 1 2 3\n")
+    with pytest.raises(post.MacroError):
+        post.parse_log("nothing here\n")
+    with pytest.raises(post.MacroError):
+        post.parse_log("MACRO vdd 1.2\nCALDONE 1 5e-6\nLEVEL 0 0.9 0.9 0 0\n")
+
+
+def test_main_fails_on_missing_files(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/post/macro_post.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert result.returncode != 0
+    (tmp_path / "run.log").write_text("MACRO vdd 1.2\nCALDONE 1 5e-6\n")
+    (tmp_path / "macro_wave.txt").write_text("time v(clk)\n0 0\nbad line\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/post/macro_post.py")],
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert result.returncode != 0

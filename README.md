@@ -1,0 +1,101 @@
+# moswlvm
+
+moswlvm is a 16x16 6T SRAM macro on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C) that
+measures its own write margin at power-up and sets its word-line level from it. The last inverter of
+every word-line driver runs from its own rail, VDD_WL, which an on-chip regulator sets to
+0.600 + 0.025 k V for codes k = 0 to 15. After reset a successive-approximation search writes the
+complement of a checkerboard at each trial level, reads it back at that level, and locks VDD_WL one
+code above the lowest level at which every cell in scope writes in both directions. This is
+Word-Line Voltage Margin (WLVM) calibration, after "An Affordable Experimental Technique for SRAM
+Write Margin Characterization for Nanometer CMOS Technologies" (section on the WLVM decoder).
+
+The macro buffers calibration data on an image-sensor chip, where bit-cell matching decides yield,
+so every cell then writes at the lowest safe word-line level with read stability to spare.
+
+## Block diagram
+
+```
+ CLK RST_N ADDR DIN WE EN  EXT_WL SCOPE_LO/HI            VREF 0.30 V      VDD_WL pin
+   |   |    |    |  |  |     |       |                      |                 ^
+ +-v---v----v----v--v--v-----v-------v------+      +--------v-----------------+---------+
+ | wlvm_ctrl (SystemVerilog in d_cosim)     |      | vddwl_reg: ota5t drives a PMOS     |
+ | port registers, user/search mux, search  |----->| pass, Miller Cc + Rz, 10 pF, 40 uA |
+ +--+---------+--------+---------+----------+ code | bleed, wl_ladder (16 rppd taps)    |
+    | row     | col    | wdata   | wr, acc         +-----------------+------------------+
+ +--v------------+     |         |                                   | VDD_WL
+ | row_decoder,  |  timing: precharge, word-line enable, write pulse, |
+ | wl_driver on  |  SAE from a replica bit line on VDD_WL             |
+ | VDD_WL        |==> WL[15:0] <--------------------------------------+
+ +---------------+   +----------------------------------------------------------+
+                     | sram_array 16x16 sram_cell, precharge per column pair     |
+                     | colmux2 per I/O bit                                       |
+                     +-----------+------------------------------+----------------+
+                                 | 8 data-line pairs            | 8 data-line pairs
+                       write_driver x8                sense_amp x8 -> out_latch -> DOUT[7:0]
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
+`make bench BENCH=NAME CORNER=C` repeats a run. Only `signoff run` signs a figure off.
+
+@RESULTS@
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREF | analog in | 0.30 V reference |
+| CLK | in | 100 MHz nominal, 50 % duty |
+| RST_N | in | power-on reset, low for at least 1 us after VDD is in range; the search starts when it rises |
+| ADDR[4:0] | in | ADDR[4:1] row, ADDR[0] column of each pair |
+| DIN[7:0], WE, EN | in | write data, write enable, access enable, registered on the rising edge |
+| DOUT[7:0] | out | read data, valid in the cycle of the read and held until the next read |
+| CAL_DONE, CAL_ERR, CODE[3:0] | out | search finished, search failed, locked code |
+| EXT_WL | in | 1 turns the regulator, pass device and bleed off, so that VDD_WL comes from its pin and no search runs |
+| VDD_WL | analog | the word-line rail, observed or forced |
+| SCOPE_LO[3:0], SCOPE_HI[3:0] | in | rows that the search covers (0 and 15 cover the whole array) |
+
+I/O bit b uses columns 2b and 2b+1. The search pattern is the checkerboard P(r,c) = (r+c) mod 2.
+
+## Power-up search
+
+While RST_N is low the code is 15. After RST_N rises the controller waits 128 cycles, writes P to
+every word in scope at code 15 and reads it back, writing a failing word once more before it raises
+CAL_ERR. Each trial at code c waits N_SETTLE = 60 cycles, then writes ~P, reads it, writes P and
+reads it, all at code c. A binary search over the codes finds c*, the lowest passing code, in four
+trials, with a fifth at code 15 only when all four failed. The lock is code 0 for c* = 0, c* + 1
+otherwise, and code 15 with CAL_ERR when c* = 15 or nothing passed. CAL_DONE rises N_SETTLE cycles
+after the lock, and the port then belongs to you. A search over one row takes 466 cycles from RST_N.
+
+## Running it
+
+The project needs `signoff`, the sign-off command that is installed on this machine. It judges what
+the project builds against the locked limits in signoff/moswlvm.limits.toml. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending. The project also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys
+and the IHP SG13G2 kit under $PDK_ROOT.
+
+On a fresh machine, run the macro bench at the typical corner:
+
+    bash scripts/setup.sh && make macro
+
+and run the tests, which is what CI runs:
+
+    bash scripts/setup.sh && make test
+
+`make signoff` runs the whole sign-off, and `make bench BENCH=reg_step CORNER=ff_hot` runs one bench
+at one corner. scripts/gen_array.py, scripts/gen_decoder.py and scripts/gen_top.py type out the
+array, row decoder and top-cell netlists (`make netlists`). Their outputs are committed and say so.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells/ | one block a file, SPICE, with the reason for each size beside the device |
+| rtl/ | the controller, its d_cosim wrapper and its testbench |
+| benches/ | ngspice decks, and post/ for the figures that the project measures itself |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements, with inputs in tests/cases/ |
+| doc/ | design notes and the design review |
