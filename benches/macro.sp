@@ -25,8 +25,8 @@ vlevel level 0 dc {vdd}
 vvref vrefs 0 dc {vref}
 rvref vrefs vref 10k
 
-* clock, 100 MHz, first rising edge at 100.05 ns
-vclk clks 0 pulse(0 {vdd} 100n 100p 100p 4.9n 10n)
+* clock, 100 MHz, started 100 ns before reset is released, first rising edge at 1000.05 ns
+vclk clks 0 pulse(0 {vdd} 1000n 100p 100p 4.9n 10n)
 rclk clks clk 50
 
 * port sources, stepped by the control section, 1 kOhm and 50 fF give 110 ps edges
@@ -150,7 +150,7 @@ option numdgt=7
 
 * cycle grid
 let tcyc = 10n
-let tr0 = 100.05n
+let tr0 = 1000.05n
 let tramp = 100n
 
 * release reset 1 us after the ramp, on a falling clock edge
@@ -175,6 +175,12 @@ while chunks < 100
   resume
   let last = length(time) - 1
   let cd = v(cal_done)[last]
+  let rail = v(vdd_wl)[last]
+  let c3 = v(code3)[last]
+  let c2 = v(code2)[last]
+  let c1 = v(code1)[last]
+  let c0 = v(code0)[last]
+  echo WAIT $&n $&cd $&rail $&c3 $&c2 $&c1 $&c0
   let chunks = chunks + 1
   if cd > vhalf
     let done = 1
@@ -232,6 +238,7 @@ while i < 8
 end
 let ok[16] = 0
 let stage = 0
+let vlockest = 0.975
 let prevkind = 0
 let prevword = 0
 let prevdata = 0
@@ -313,6 +320,11 @@ while sweeping = 1
         let railfirst = rail
       end
     end
+    if kind = 1
+      if stage = 0
+        let vlockest = rail
+      end
+    end
 
     * judge the previous sweep write on the storage nodes
     let qnow[0] = v(xdut.xarray.xcrit.xc15_0.q)[last]
@@ -365,6 +377,11 @@ while sweeping = 1
       if failany = 0
         let lastpass = lev
         let lev = lev - 0.025
+
+        * take 50 mV steps while the level stays two codes above the locked level
+        if lev - 0.025 > vlockest + 0.045
+          let lev = lev - 0.025
+        end
       else
         let mode = 1
         let lev = lastpass - 0.0025
