@@ -14,7 +14,7 @@ xcrit bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 * controller, built from rtl/ by make
 .model wlvm_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wlvm_cosim.vvp"] delay=0.4n
 
-.option method=gear xtrtol=7
+.option method=gear xtrtol=7 itl4=100 rshunt=1e12
 .param tramp=100n
 
 * supply ramp and reference

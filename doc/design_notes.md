@@ -81,3 +81,8 @@ every stop is deleted before the next is set.
 **The first macro run was cut off at its 20-minute limit** in the sweep's third level. The bench's
 time limit is now 60 minutes, and the clock starts 100 ns before reset is released instead of at the
 end of the supply ramp, which saves about 90 idle cycles.
+
+**Timestep too small in a sweep write at the threshold.** At tt the write of the sweep level at
+0.723 V stopped the transient (time step 1.25e-21 s, no node named), which voids the whole run. More
+Newton iterations alone (itl4=100) did not help. A 1 TOhm shunt on every node (rshunt=1e12), which
+adds about 1 pA a node, let the same run pass through every level.
