@@ -23,14 +23,15 @@ signoff/pending.
        the measured settling to 0.5 mV), and a sweep that forces the rail through 1 kOhm with the
        10 pF in place. Thresholds and the locked level are both the rail just before the pulse.
      - reg_step prints every step and ``t_settle_fine_ns``; the macro bench prints
-       ``wl_margin_mv``. Steps and residue are met at tt only (pending at ss_cold and ff_hot).
+       ``wl_margin_mv`` (25.8 mV at tt). Steps are within 25 +- 1 mV at tt only, and the residue to
+       0.5 mV takes up to 540 ns at fs_hot: pending.
    * - DR2
      - A plain 5T OTA loop cannot reach 50 degrees without losing step accuracy.
      - serious
      - Miller capacitor with a nulling rppd from VDD_WL to the pass gate, pass sized for 105 mV
        at ss_cold code 15.
-     - reg_loop over all codes (70.6 degrees worst at tt). The loop gain of 40 dB at every code
-       is not met (30 dB at tt, 17 dB at ss_cold): pending.
+     - reg_loop over all codes: 68.3 degrees worst, at fs_hot, over the five corners. The loop
+       gain of 40 dB at every code is not met (30 dB at tt, 17 dB at ss_cold): pending.
    * - DR3
      - A sweep that starts a level with the cell already holding the first write's value reports
        the lower direction.
@@ -65,19 +66,20 @@ signoff/pending.
      - serious
      - The macro bench judges a threshold against the measured level of code 0, and reg_step
        prints every settled level and ``level_error_mv``.
-     - reg_step: 2.5 mV at tt, 31.6 mV at ff_hot: pending.
+     - reg_step: 2.5 mV at tt, 31.6 mV at ff_hot and 22.3 mV at fs_hot: pending.
    * - DR8
      - Bit-line power over the array's share because the word line stays high to the clock edge.
      - minor
      - The word line of a read ends right after SAE.
-     - analog_power at tt.
+     - analog_power at tt, 0.224 mW.
    * - R1
      - No row checks the absolute level of VDD_WL, so a regulator that cannot bring code 0 below
        0.75 V at ff_hot still passes cal_margin while the real margin is 100 mV.
      - serious
      - The project's own row reg_level holds ``reg_step.level_error_mv`` to 15 mV at every
        corner.
-     - reg_level: met at tt, missed at ff_hot (31.6 mV) and ss_cold (15.0 mV): pending.
+     - reg_level: met at tt, ss_cold (15.0 mV) and sf_cold, missed at ff_hot (31.6 mV) and fs_hot
+       (22.3 mV): pending.
    * - R2
      - The direct sweep reads back at the trial level, so an SAE fault below some level looks like
        a write threshold and the sweep agrees with a wrong lock.

@@ -86,3 +86,9 @@ end of the supply ramp, which saves about 90 idle cycles.
 0.723 V stopped the transient (time step 1.25e-21 s, no node named), which voids the whole run. More
 Newton iterations alone (itl4=100) did not help. A 1 TOhm shunt on every node (rshunt=1e12), which
 adds about 1 pA a node, let the same run pass through every level.
+
+**Mismatch runs stop during the supply ramp.** With mismatch, the macro runs at tt, ss_cold and
+sf_cold stopped with a time step of 1.25e-21 s between 44 and 71 ns, while VDD ramps and the cells,
+started with a 50 mV imbalance, power up. Two more runs (fs_hot, and ss_cold at 85 C) stopped the same
+way in a trial write of the search. The nominal run at tt passes. This is open, and the
+function, cal_margin and read_access rows stay pending until the ramp converges with every draw.
