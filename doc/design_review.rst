@@ -59,7 +59,8 @@ signoff/pending.
      - The CI budget did not add up.
      - serious
      - Two samples for the macro rows and a time budget a run.
-     - The macro run at tt was timed; its time and cycle count are in the README.
+     - The macro run at tt was timed (33 CPU minutes for 720 cycles, over budget and pending), and
+       the whole CI on a clean clone took 1731 s on 8 cores.
    * - DR7
      - Finite OTA gain leaves a level error that moves with corner, so a threshold near code 0 is
        judged against the wrong level.

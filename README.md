@@ -56,8 +56,9 @@ Every figure below is from the schematic (no block is drawn yet) and names the r
 At tt the search locks code 6 (VDD_WL of 751.3 mV before the pulse) and the direct sweep in the
 same run finds the weakest threshold at 725.5 mV, and no cell passes, fails and passes again.
 The macro run at tt takes 33 minutes of CPU on one thread for 720 clock cycles, against
-the 8 minutes and 600 cycles that were first budgeted. The rows that are not met, and every part that
-is not built yet, are listed in signoff/pending with their reasons.
+the 8 minutes and 600 cycles that were first budgeted. The whole .ci/run on a clean clone took 1731 s on 8 cores and ended
+SIGNOFF OPEN. The rows that are not met, and every part that is not built yet, are listed in
+signoff/pending with their reasons.
 
 ## Ports
 
