@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/moswlvm.toml
 
-.PHONY: all netlists macro bench test signoff clean
+.PHONY: all netlists layout rules macro bench crossings test signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 include rtl/rtl.mk
 
@@ -15,6 +15,23 @@ netlists:
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_decoder.py
 	$(PYTHON) scripts/gen_top.py
+
+# drawn core, one script a cell
+LAYOUT_SCRIPTS := layout/layers.py layout/sram_cell.py layout/precharge.py
+layout: build/gds/sram_cell.gds build/gds/precharge.gds build/gds/sram_array.gds
+
+build/gds/sram_cell.gds: $(LAYOUT_SCRIPTS)
+	$(PYTHON) layout/sram_cell.py
+
+build/gds/precharge.gds: $(LAYOUT_SCRIPTS)
+	$(PYTHON) layout/precharge.py
+
+build/gds/sram_array.gds: $(LAYOUT_SCRIPTS) layout/sram_array.py
+	$(PYTHON) layout/sram_array.py
+
+# kit rules that the deck leaves to the project, on every drawn layout
+rules: layout
+	$(PYTHON) layout/kit_rules.py
 
 # main job, the macro bench at the typical corner without mismatch
 macro: all
@@ -26,7 +43,15 @@ CORNER ?= tt
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-test: all
+# each block's shortest bench at the crossings of the ranges, run once outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs
+CROSSING_BENCHES := reg_loop reg_step reg_start rsnm sa_offset leakage macro
+JOBS ?= 4
+crossings: all
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings -j $(JOBS)
+
+test: all rules
 	$(PYTHON) -m pytest -v tests
 
 signoff: all

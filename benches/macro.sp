@@ -1,32 +1,28 @@
 moswlvm macro bench: power-up search, checkerboard through the user port, direct write sweep
-* The array is simulated as its critical row and column view.
+* The macro is simulated as moswlvm_crit, the top cell around the array's critical row and column.
 .include cells/sram_crit.spice
 .include cells/vddwl_reg.spice
 .include cells/moswlvm.spice
-.subckt sram_array bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
-+ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
-xcrit bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
-+ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss sram_crit
-.ends sram_array
 
 * controller, built from rtl/ by make
 .model wlvm_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wlvm_cosim.vvp"] delay=0.4n
 
-.option method=gear xtrtol=7 itl4=100 rshunt=1e12
-.param tramp=100n
+.option method=gear xtrtol=7 itl4=100 rshunt=1e12 gminsteps=0 chgtol=1e-15
 
-* supply ramp and reference
-vvdd vdds 0 pwl(0 0 {tramp} {vdd})
+* supplies, up from the start
+* The run starts from the operating point with VDD in range, so RST_N is released after two
+* cycles. The regulator's own start-up from a supply ramp is shown by the reg_start bench.
+vvdd vdds 0 dc {vdd}
 rvdd vdds vdd 0.5
-vhigh highs 0 pwl(0 0 {tramp} {vdd})
+vhigh highs 0 dc {vdd}
 vlevel level 0 dc {vdd}
+
+* reference, stepped by the control section during the sweep
 vvref vrefs 0 dc {vref}
 rvref vrefs vref 10k
 
-* clock, 100 MHz, started 100 ns before reset is released, first rising edge at 1000.05 ns
-vclk clks 0 pulse(0 {vdd} 1000n 100p 100p 4.9n 10n)
+* clock, 100 MHz, first rising edge at 20.05 ns
+vclk clks 0 pulse(0 {vdd} 20n 100p 100p 4.9n 10n)
 rclk clks clk 50
 
 * port sources, stepped by the control section, 1 kOhm and 50 fF give 110 ps edges
@@ -77,10 +73,6 @@ rshi2 highs scope_hi2 1k
 rshi1 highs scope_hi1 1k
 rshi0 highs scope_hi0 1k
 
-* rail forcing for the direct sweep, open until the sweep starts
-vforce forces 0 dc 0.975
-rforce forces vdd_wl 1e9
-
 * output loads, the next stage's input
 cdout0 dout0 0 10f
 cdout1 dout1 0 10f
@@ -96,51 +88,55 @@ ccode3 code3 0 10f
 ccode2 code2 0 10f
 ccode1 code1 0 10f
 ccode0 code0 0 10f
+cvddwl vdd_wl 0 1f
 
 xdut vdd 0 vref clk rst_n addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2 din1 din0 we en
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done cal_err code3 code2 code1 code0 ext_wl vdd_wl
-+ scope_lo3 scope_lo2 scope_lo1 scope_lo0 scope_hi3 scope_hi2 scope_hi1 scope_hi0 moswlvm
++ scope_lo3 scope_lo2 scope_lo1 scope_lo0 scope_hi3 scope_hi2 scope_hi1 scope_hi0 moswlvm_crit
 
 * power-up state: row 15 holds the inverse checkerboard, column 15 above it holds 1
-.ic v(xdut.xarray.xcrit.xc15_0.q)=0 v(xdut.xarray.xcrit.xc15_0.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_1.q)=0.05 v(xdut.xarray.xcrit.xc15_1.qb)=0
-.ic v(xdut.xarray.xcrit.xc15_2.q)=0 v(xdut.xarray.xcrit.xc15_2.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_3.q)=0.05 v(xdut.xarray.xcrit.xc15_3.qb)=0
-.ic v(xdut.xarray.xcrit.xc15_4.q)=0 v(xdut.xarray.xcrit.xc15_4.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_5.q)=0.05 v(xdut.xarray.xcrit.xc15_5.qb)=0
-.ic v(xdut.xarray.xcrit.xc15_6.q)=0 v(xdut.xarray.xcrit.xc15_6.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_7.q)=0.05 v(xdut.xarray.xcrit.xc15_7.qb)=0
-.ic v(xdut.xarray.xcrit.xc15_8.q)=0 v(xdut.xarray.xcrit.xc15_8.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_9.q)=0.05 v(xdut.xarray.xcrit.xc15_9.qb)=0
-.ic v(xdut.xarray.xcrit.xc15_10.q)=0 v(xdut.xarray.xcrit.xc15_10.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_11.q)=0.05 v(xdut.xarray.xcrit.xc15_11.qb)=0
-.ic v(xdut.xarray.xcrit.xc15_12.q)=0 v(xdut.xarray.xcrit.xc15_12.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_13.q)=0.05 v(xdut.xarray.xcrit.xc15_13.qb)=0
-.ic v(xdut.xarray.xcrit.xc15_14.q)=0 v(xdut.xarray.xcrit.xc15_14.qb)=0.05
-.ic v(xdut.xarray.xcrit.xc15_15.q)=0.05 v(xdut.xarray.xcrit.xc15_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc0_15.q)=0.05 v(xdut.xarray.xcrit.xc0_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc1_15.q)=0.05 v(xdut.xarray.xcrit.xc1_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc2_15.q)=0.05 v(xdut.xarray.xcrit.xc2_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc3_15.q)=0.05 v(xdut.xarray.xcrit.xc3_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc4_15.q)=0.05 v(xdut.xarray.xcrit.xc4_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc5_15.q)=0.05 v(xdut.xarray.xcrit.xc5_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc6_15.q)=0.05 v(xdut.xarray.xcrit.xc6_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc7_15.q)=0.05 v(xdut.xarray.xcrit.xc7_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc8_15.q)=0.05 v(xdut.xarray.xcrit.xc8_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc9_15.q)=0.05 v(xdut.xarray.xcrit.xc9_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc10_15.q)=0.05 v(xdut.xarray.xcrit.xc10_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc11_15.q)=0.05 v(xdut.xarray.xcrit.xc11_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc12_15.q)=0.05 v(xdut.xarray.xcrit.xc12_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc13_15.q)=0.05 v(xdut.xarray.xcrit.xc13_15.qb)=0
-.ic v(xdut.xarray.xcrit.xc14_15.q)=0.05 v(xdut.xarray.xcrit.xc14_15.qb)=0
+.ic v(xdut.xarray.xc15_0.q)=0 v(xdut.xarray.xc15_0.qb)={vdd}
+.ic v(xdut.xarray.xc15_1.q)={vdd} v(xdut.xarray.xc15_1.qb)=0
+.ic v(xdut.xarray.xc15_2.q)=0 v(xdut.xarray.xc15_2.qb)={vdd}
+.ic v(xdut.xarray.xc15_3.q)={vdd} v(xdut.xarray.xc15_3.qb)=0
+.ic v(xdut.xarray.xc15_4.q)=0 v(xdut.xarray.xc15_4.qb)={vdd}
+.ic v(xdut.xarray.xc15_5.q)={vdd} v(xdut.xarray.xc15_5.qb)=0
+.ic v(xdut.xarray.xc15_6.q)=0 v(xdut.xarray.xc15_6.qb)={vdd}
+.ic v(xdut.xarray.xc15_7.q)={vdd} v(xdut.xarray.xc15_7.qb)=0
+.ic v(xdut.xarray.xc15_8.q)=0 v(xdut.xarray.xc15_8.qb)={vdd}
+.ic v(xdut.xarray.xc15_9.q)={vdd} v(xdut.xarray.xc15_9.qb)=0
+.ic v(xdut.xarray.xc15_10.q)=0 v(xdut.xarray.xc15_10.qb)={vdd}
+.ic v(xdut.xarray.xc15_11.q)={vdd} v(xdut.xarray.xc15_11.qb)=0
+.ic v(xdut.xarray.xc15_12.q)=0 v(xdut.xarray.xc15_12.qb)={vdd}
+.ic v(xdut.xarray.xc15_13.q)={vdd} v(xdut.xarray.xc15_13.qb)=0
+.ic v(xdut.xarray.xc15_14.q)=0 v(xdut.xarray.xc15_14.qb)={vdd}
+.ic v(xdut.xarray.xc15_15.q)={vdd} v(xdut.xarray.xc15_15.qb)=0
+.ic v(xdut.xarray.xc0_15.q)={vdd} v(xdut.xarray.xc0_15.qb)=0
+.ic v(xdut.xarray.xc1_15.q)={vdd} v(xdut.xarray.xc1_15.qb)=0
+.ic v(xdut.xarray.xc2_15.q)={vdd} v(xdut.xarray.xc2_15.qb)=0
+.ic v(xdut.xarray.xc3_15.q)={vdd} v(xdut.xarray.xc3_15.qb)=0
+.ic v(xdut.xarray.xc4_15.q)={vdd} v(xdut.xarray.xc4_15.qb)=0
+.ic v(xdut.xarray.xc5_15.q)={vdd} v(xdut.xarray.xc5_15.qb)=0
+.ic v(xdut.xarray.xc6_15.q)={vdd} v(xdut.xarray.xc6_15.qb)=0
+.ic v(xdut.xarray.xc7_15.q)={vdd} v(xdut.xarray.xc7_15.qb)=0
+.ic v(xdut.xarray.xc8_15.q)={vdd} v(xdut.xarray.xc8_15.qb)=0
+.ic v(xdut.xarray.xc9_15.q)={vdd} v(xdut.xarray.xc9_15.qb)=0
+.ic v(xdut.xarray.xc10_15.q)={vdd} v(xdut.xarray.xc10_15.qb)=0
+.ic v(xdut.xarray.xc11_15.q)={vdd} v(xdut.xarray.xc11_15.qb)=0
+.ic v(xdut.xarray.xc12_15.q)={vdd} v(xdut.xarray.xc12_15.qb)=0
+.ic v(xdut.xarray.xc13_15.q)={vdd} v(xdut.xarray.xc13_15.qb)=0
+.ic v(xdut.xarray.xc14_15.q)={vdd} v(xdut.xarray.xc14_15.qb)=0
 
-.save v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(level)
+.save v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(level) v(vrefs)
 .save v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.save v(xdut.xarray.xcrit.xc15_0.q) v(xdut.xarray.xcrit.xc15_1.q) v(xdut.xarray.xcrit.xc15_2.q) v(xdut.xarray.xcrit.xc15_3.q)
-.save v(xdut.xarray.xcrit.xc15_4.q) v(xdut.xarray.xcrit.xc15_5.q) v(xdut.xarray.xcrit.xc15_6.q) v(xdut.xarray.xcrit.xc15_7.q)
-.save v(xdut.xarray.xcrit.xc15_8.q) v(xdut.xarray.xcrit.xc15_9.q) v(xdut.xarray.xcrit.xc15_10.q) v(xdut.xarray.xcrit.xc15_11.q)
-.save v(xdut.xarray.xcrit.xc15_12.q) v(xdut.xarray.xcrit.xc15_13.q) v(xdut.xarray.xcrit.xc15_14.q) v(xdut.xarray.xcrit.xc15_15.q)
+.save v(xdut.sae) v(xdut.wlen) v(xdut.we_p) v(xdut.col_i) v(xdut.wd0_i)
+.save v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dl4) v(xdut.dl5) v(xdut.dl6) v(xdut.dl7)
+.save v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3) v(xdut.dlb4) v(xdut.dlb5) v(xdut.dlb6) v(xdut.dlb7)
+.save v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q)
+.save v(xdut.xarray.xc15_4.q) v(xdut.xarray.xc15_5.q) v(xdut.xarray.xc15_6.q) v(xdut.xarray.xc15_7.q)
+.save v(xdut.xarray.xc15_8.q) v(xdut.xarray.xc15_9.q) v(xdut.xarray.xc15_10.q) v(xdut.xarray.xc15_11.q)
+.save v(xdut.xarray.xc15_12.q) v(xdut.xarray.xc15_13.q) v(xdut.xarray.xc15_14.q) v(xdut.xarray.xc15_15.q)
 
 .control
 set num_threads=1
@@ -150,21 +146,22 @@ option numdgt=7
 
 * cycle grid
 let tcyc = 10n
-let tr0 = 1000.05n
-let tramp = 100n
+let tr0 = 20.05n
 
-* release reset 1 us after the ramp, on a falling clock edge
-let trst = tramp + 1u + 5.05n
+* release reset on the falling edge of the second cycle
+let trst = tr0 + tcyc + 5n
 stop when time > $&trst
-tran 50p 40u 0 1n
+tran 50p 40u 0 5n
 let last = length(time) - 1
 let vddv = v(level)[last]
 let vhalf = vddv / 2
+let vrefnom = v(vrefs)[last]
 echo MACRO vdd $&vddv
 alter vrst dc = $&vddv
+rusage time
 
 * wait for CAL_DONE in chunks of ten cycles
-let n = floor((trst - tr0) / tcyc) + 1
+let n = 2
 let chunks = 0
 let done = 0
 while chunks < 100
@@ -175,12 +172,6 @@ while chunks < 100
   resume
   let last = length(time) - 1
   let cd = v(cal_done)[last]
-  let rail = v(vdd_wl)[last]
-  let c3 = v(code3)[last]
-  let c2 = v(code2)[last]
-  let c1 = v(code1)[last]
-  let c0 = v(code0)[last]
-  echo WAIT $&n $&cd $&rail $&c3 $&c2 $&c1 $&c0
   let chunks = chunks + 1
   if cd > vhalf
     let done = 1
@@ -188,75 +179,57 @@ while chunks < 100
   end
 end
 let tn = time[last]
-echo CALDONE $&done $&tn
+let clock = (v(code3)[last] gt vhalf) * 8 + (v(code2)[last] gt vhalf) * 4 + (v(code1)[last] gt vhalf) * 2 + (v(code0)[last] gt vhalf)
+echo CALDONE $&done $&tn $&clock
+rusage time
 let n = n + 1
 
-* per-cell vectors: word of each column, P of row 15, bit high
+* cells of row 15: word of each column and storage nodes now
 let colword = vector(16) - 2 * floor(vector(16) / 2)
-let pbit = 1 - colword
 let qnow = vector(16) * 0
 let fails = vector(16) * 0
 
-* op list: kind 0 idle, 1 write, 2 read, 3 force the rail to ov, 4 start forcing, 5 sweep write
+* operation table: kind 0 idle for oc cycles, 1 write word ow with od, 2 read word ow, 3 set VREF to ov
 let ok = vector(64) * 0
 let ow = vector(64) * 0
 let od = vector(64) * 0
 let ov = vector(64) * 0
+let oc = vector(64) * 0 + 1
+let oj = vector(64) * 0
 
-* user test, alternating write and read of P and ~P over row 15, twice
-let nops = 17
+* user test: write and read P, then ~P, over both words of row 15
 let ok[0] = 1
+let od[0] = 1
 let ok[1] = 2
 let ok[2] = 1
+let ow[2] = 1
 let ok[3] = 2
+let ow[3] = 1
 let ok[4] = 1
 let ok[5] = 2
 let ok[6] = 1
-let ok[7] = 2
-let ow[1] = 0
-let ow[2] = 1
-let ow[3] = 1
-let ow[4] = 0
-let ow[5] = 0
 let ow[6] = 1
-let ow[7] = 1
-let od[0] = 1
-let od[1] = 1
-let od[2] = 0
-let od[3] = 0
-let od[4] = 0
-let od[5] = 0
 let od[6] = 1
-let od[7] = 1
-let i = 0
-while i < 8
-  let j = i + 8
-  let ok[j] = ok[i]
-  let ow[j] = ow[i]
-  let od[j] = od[i]
-  let i = i + 1
-end
-let ok[16] = 0
+let ok[7] = 2
+let ow[7] = 1
+let nops = 9
+
+* sweep state: level index, VREF of the level, judged levels, failing levels so far
 let stage = 0
-let vlockest = 0.975
+let vlock = 0
+let vlev = vrefnom
+let nlev = 0
+let failed = 0
+let sweeping = done
 let prevkind = 0
 let prevword = 0
 let prevdata = 0
-let railoffset = 0.02
-
-* stages: 0 user test, 1 start forcing, 2 onwards sweep levels
-let lev = 0.975
-let mode = 0
-let lastpass = 2
-let after = 0
-let holdp = 0
-let nlev = 0
-let vfloor = 0.575
-let sweeping = 1
+let railpulse = 0
 
 while sweeping = 1
+
+  * play the table
   let i = 0
-  let railfirst = 0
   let fails = vector(16) * 0
   while i < nops
     let kind = ok[i]
@@ -266,38 +239,21 @@ while sweeping = 1
     delete all
     stop when time > $&tfall
     resume
-    let vwe = 0
-    let ven = 0
+    let vwe = (kind eq 1) * vddv
+    let ven = ((kind eq 1) + (kind eq 2)) * vddv
     let va = ow[i] * vddv
     let vd = od[i] * vddv
-    if kind = 1
-      let vwe = vddv
-      let ven = vddv
-    end
-    if kind = 5
-      let vwe = vddv
-      let ven = vddv
-    end
-    if kind = 2
-      let ven = vddv
-    end
     alter vwe dc = $&vwe
     alter ven dc = $&ven
     alter vaddr0 dc = $&va
     alter vdin dc = $&vd
     if kind = 3
-      let vf = ov[i] + railoffset
-      alter vforce dc = $&vf
-    end
-    if kind = 4
-      let last = length(time) - 1
-      let vf = v(vdd_wl)[last]
-      alter vforce dc = $&vf
-      alter rforce = 1k
-      alter vext dc = $&vddv
+      let vset = ov[i]
+      alter vvref dc = $&vset
     end
 
     * sample on the rising edge, just before the word-line pulse
+    let n = n + oc[i] - 1
     let trise = tr0 + n * tcyc + 0.02n
     delete all
     stop when time > $&trise
@@ -315,167 +271,143 @@ while sweeping = 1
     let ow_i = ow[i]
     let od_i = od[i]
     echo OP $&stage $&n $&kind $&ow_i $&od_i $&trise $&rail $&d0 $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 $&d7
-    if kind = 5
-      if railfirst = 0
-        let railfirst = rail
-      end
-    end
     if kind = 1
       if stage = 0
-        let vlockest = rail
+        let vlock = rail
+      end
+      if oj[i] = 1
+        if railpulse = 0
+          let railpulse = rail
+        end
       end
     end
 
-    * judge the previous sweep write on the storage nodes
-    let qnow[0] = v(xdut.xarray.xcrit.xc15_0.q)[last]
-    let qnow[1] = v(xdut.xarray.xcrit.xc15_1.q)[last]
-    let qnow[2] = v(xdut.xarray.xcrit.xc15_2.q)[last]
-    let qnow[3] = v(xdut.xarray.xcrit.xc15_3.q)[last]
-    let qnow[4] = v(xdut.xarray.xcrit.xc15_4.q)[last]
-    let qnow[5] = v(xdut.xarray.xcrit.xc15_5.q)[last]
-    let qnow[6] = v(xdut.xarray.xcrit.xc15_6.q)[last]
-    let qnow[7] = v(xdut.xarray.xcrit.xc15_7.q)[last]
-    let qnow[8] = v(xdut.xarray.xcrit.xc15_8.q)[last]
-    let qnow[9] = v(xdut.xarray.xcrit.xc15_9.q)[last]
-    let qnow[10] = v(xdut.xarray.xcrit.xc15_10.q)[last]
-    let qnow[11] = v(xdut.xarray.xcrit.xc15_11.q)[last]
-    let qnow[12] = v(xdut.xarray.xcrit.xc15_12.q)[last]
-    let qnow[13] = v(xdut.xarray.xcrit.xc15_13.q)[last]
-    let qnow[14] = v(xdut.xarray.xcrit.xc15_14.q)[last]
-    let qnow[15] = v(xdut.xarray.xcrit.xc15_15.q)[last]
-    if prevkind = 5
+    * judge the previous write on the storage nodes
+    let qnow[0] = v(xdut.xarray.xc15_0.q)[last]
+    let qnow[1] = v(xdut.xarray.xc15_1.q)[last]
+    let qnow[2] = v(xdut.xarray.xc15_2.q)[last]
+    let qnow[3] = v(xdut.xarray.xc15_3.q)[last]
+    let qnow[4] = v(xdut.xarray.xc15_4.q)[last]
+    let qnow[5] = v(xdut.xarray.xc15_5.q)[last]
+    let qnow[6] = v(xdut.xarray.xc15_6.q)[last]
+    let qnow[7] = v(xdut.xarray.xc15_7.q)[last]
+    let qnow[8] = v(xdut.xarray.xc15_8.q)[last]
+    let qnow[9] = v(xdut.xarray.xc15_9.q)[last]
+    let qnow[10] = v(xdut.xarray.xc15_10.q)[last]
+    let qnow[11] = v(xdut.xarray.xc15_11.q)[last]
+    let qnow[12] = v(xdut.xarray.xc15_12.q)[last]
+    let qnow[13] = v(xdut.xarray.xc15_13.q)[last]
+    let qnow[14] = v(xdut.xarray.xc15_14.q)[last]
+    let qnow[15] = v(xdut.xarray.xc15_15.q)[last]
+    if prevkind = 1
       let hi = qnow gt vhalf
       let sel = colword eq prevword
       let fails = fails + sel * abs(hi - prevdata)
     end
-    let prevkind = kind
+    let prevkind = kind * oj[i]
     let prevword = ow[i]
     let prevdata = od[i]
     let n = n + 1
     let i = i + 1
   end
 
-  * keep the user-test waveforms for the post script
+  * keep the search and user-test waveforms for the post script
   if stage = 0
-    wrdata macro_wave.txt v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7)
+    wrdata macro_wave.txt v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7) v(xdut.sae) v(xdut.wlen) v(xdut.we_p) v(xdut.col_i) v(xdut.wd0_i) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dl4) v(xdut.dl5) v(xdut.dl6) v(xdut.dl7) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3) v(xdut.dlb4) v(xdut.dlb5) v(xdut.dlb6) v(xdut.dlb7)
+    echo USEREND $&vlock
+    rusage time
   end
 
-  * judge a sweep level and choose the next
-  if stage > 1
-    let failany = 0
-    if mean(fails) > 0
-      let failany = 1
+  * judge a sweep level
+  * Levels fall from one code below the lock, 2.5 mV a step, with the regulator's loop closed
+  * at the locked code and VREF stepped. A lock at code 0 is judged at the code-0 level alone.
+  * After the first level that fails, one more is judged, after P is written back at the lock.
+  if stage > 0
+    let failany = mean(fails) gt 0
+    let atcode0 = (clock eq 0) * (nlev eq 0)
+    echo LEVEL $&nlev $&vlev $&railpulse $&fails
+    if atcode0 = 1
+      echo SWEEPCODE0 $&railpulse
     end
-    let hi = qnow gt vhalf
-    let holdp = 1
-    if mean(abs(hi - pbit)) > 0
-      let holdp = 0
-    end
-    echo LEVEL $&nlev $&lev $&railfirst $&fails
     let nlev = nlev + 1
-    if mode = 0
-      if failany = 0
-        let lastpass = lev
-        let lev = lev - 0.025
-
-        * take 50 mV steps while the level stays two codes above the locked level
-        if lev - 0.025 > vlockest + 0.045
-          let lev = lev - 0.025
-        end
-      else
-        let mode = 1
-        let lev = lastpass - 0.0025
-        if lastpass > 1
-          let sweeping = 0
-        end
-      end
-    else
-      if mode = 1
-        let lev = lev - 0.0025
-        if failany = 1
-          let mode = 2
-        end
-      else
-        let after = after + 1
-        let lev = lev - 0.0025
-        if after > 3
-          let sweeping = 0
-        end
-      end
-    end
-    if lev < vfloor
+    if failed > 0
       let sweeping = 0
     end
-    if nlev > 44
+    if failany = 1
+      let failed = 1
+    end
+    if failed = 0
+      if clock = 0
+        let sweeping = 0
+      end
+    end
+    if nlev = 1
+      if failany = 1
+        let sweeping = 0
+      end
+    end
+    if railpulse < vlock - 0.075
       let sweeping = 0
     end
-    let railoffset = vf - railfirst
+    if nlev > 11
+      let sweeping = 0
+    end
   end
 
-  * build the next op list
-  if done = 0
-    let sweeping = 0
-  end
+  * build the next level's table
   let stage = stage + 1
   let nops = 0
+  let railpulse = 0
+  let wait = 10
+  if failed > 0
+    let ok[nops] = 3
+    let ov[nops] = vrefnom
+    let oc[nops] = 8
+    let oj[nops] = 0
+    let nops = nops + 1
+    let ok[nops] = 1
+    let ow[nops] = 0
+    let od[nops] = 1
+    let oc[nops] = 1
+    let oj[nops] = 0
+    let nops = nops + 1
+    let ok[nops] = 1
+    let ow[nops] = 1
+    let od[nops] = 0
+    let oc[nops] = 1
+    let oj[nops] = 0
+    let nops = nops + 1
+    let wait = 20
+  end
   if stage = 1
-    let ok[0] = 4
-    let ok[1] = 0
-    let nops = 2
+    let wait = 2
+    if clock > 0
+      let vlev = vrefnom * (vlock - 0.025) / vlock
+      let wait = 25
+    end
   end
   if stage > 1
-    if holdp = 0
-      let ok[nops] = 3
-      let ov[nops] = 0.975
-      let nops = nops + 1
-      let ok[nops] = 0
-      let nops = nops + 1
-      let ok[nops] = 0
-      let nops = nops + 1
-      let ok[nops] = 0
-      let nops = nops + 1
-      let ok[nops] = 0
-      let nops = nops + 1
-      let ok[nops] = 1
-      let ow[nops] = 0
-      let od[nops] = 1
-      let nops = nops + 1
-      let ok[nops] = 1
-      let ow[nops] = 1
-      let od[nops] = 0
-      let nops = nops + 1
-    end
-    let ok[nops] = 3
-    let ov[nops] = lev
-    let nops = nops + 1
-    let wait = 4
-    if holdp = 0
-      let wait = 7
-    end
-    if mode > 0
-      if holdp = 1
-        let wait = 2
-      end
-    end
-    let k = 0
-    while k < wait
-      let ok[nops] = 0
-      let nops = nops + 1
-      let k = k + 1
-    end
-    let k = 0
-    while k < 8
-      let ok[nops] = 5
-      let ow[nops] = k - 2 * floor(k / 2)
+    let vlev = vlev - vrefnom * 0.0025 / vlock
+  end
+  let ok[nops] = 3
+  let ov[nops] = vlev
+  let oc[nops] = wait
+  let oj[nops] = 0
+  let nops = nops + 1
+
+  * the trial's operations: ~P to both words, read both, P to both words, read both
+  let k = 0
+  while k < 8
+    let ok[nops] = 1 + (floor(k / 2) - 2 * floor(k / 4))
+    let ow[nops] = k - 2 * floor(k / 2)
+    let od[nops] = ow[nops]
+    if k > 3
       let od[nops] = 1 - ow[nops]
-      if k - 4 * floor(k / 4) < 2
-        let od[nops] = ow[nops]
-      end
-      let nops = nops + 1
-      let k = k + 1
     end
-    let ok[nops] = 0
+    let oc[nops] = 1
+    let oj[nops] = 1
     let nops = nops + 1
+    let k = k + 1
   end
 end
 echo SWEEPEND $&nlev

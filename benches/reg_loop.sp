@@ -53,15 +53,25 @@ xload17 vdd wl_xload17 vddwl 0 wl_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vddwl xreg.fb xreg.gate
+save vddwl xreg.fb xreg.gate xreg.pgate @n.xreg.xota.xload.nsg13_lv_nmos[vdss]
 
 * run one AC analysis for each code
 let k = 0
 while k < 16
   alterparam code = $&k
   reset
-  ac dec 40 100 1g
   set kk = "$&k"
+
+  * report the pass gate and the OTA load's saturation margin at the ends of the range
+  if (k eq 0) or (k eq 15)
+    op
+    let pgate_mv = v(xreg.pgate)*1e3
+    let margin_mv = (v(xreg.pgate) - @n.xreg.xota.xload.nsg13_lv_nmos[vdss])*1e3
+    echo "loop_pgate_code{$kk}_mv = $&pgate_mv"
+    echo "loop_load_margin_code{$kk}_mv = $&margin_mv"
+  end
+
+  ac dec 40 100 1g
   wrdata loop_code{$kk}.txt real(v(xreg.fb)) imag(v(xreg.fb)) real(v(xreg.gate)) imag(v(xreg.gate))
   echo "reg_loop: code $&k written"
   let k = k + 1

@@ -71,11 +71,53 @@ xload17 vdd wl_xload17 vddwl 0 wl_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vddwl code0 code1 code2 code3 supply i(vsupply)
+save vddwl code0 code1 code2 code3 supply i(vsupply) xreg.pgate xreg.xota.mirror xreg.xota.tail
+save @n.xreg.xota.xload.nsg13_lv_nmos[vdss] @n.xreg.xota.xminus.nsg13_lv_pmos[vdss]
+save @n.xreg.xbleed.nsg13_lv_nmos[ids] @n.xreg.xota.xtail.nsg13_lv_pmos[ids]
 
 * run the sequence and write it for the post script
 tran 0.2n 20.2u 0 2n
 wrdata step_wave.txt v(vddwl) v(code0) v(code1) v(code2) v(code3)
+
+* report the pass gate, the OTA load's saturation margin and the bias at codes 0 and 15
+* The margin is the load's drain voltage (the pass gate) less the saturation voltage that the
+* device model reports, so a negative margin means the load runs in triode. The output PMOS of the
+* pair gets the same figure, which shows where the pass gate leaves the top of the OTA's range.
+meas tran pgate0 find v(xreg.pgate) at=0.99u
+meas tran pgate15 find v(xreg.pgate) at=9.99u
+meas tran balance0 find v(xreg.xota.mirror) at=0.99u
+meas tran balance15 find v(xreg.xota.mirror) at=9.99u
+meas tran vdsat0 find @n.xreg.xota.xload.nsg13_lv_nmos[vdss] at=0.99u
+meas tran vdsat15 find @n.xreg.xota.xload.nsg13_lv_nmos[vdss] at=9.99u
+meas tran tail0 find v(xreg.xota.tail) at=0.99u
+meas tran tail15 find v(xreg.xota.tail) at=9.99u
+meas tran psat0 find @n.xreg.xota.xminus.nsg13_lv_pmos[vdss] at=0.99u
+meas tran psat15 find @n.xreg.xota.xminus.nsg13_lv_pmos[vdss] at=9.99u
+meas tran ibleed0 find @n.xreg.xbleed.nsg13_lv_nmos[ids] at=0.99u
+meas tran ibleed15 find @n.xreg.xbleed.nsg13_lv_nmos[ids] at=9.99u
+meas tran itail0 find @n.xreg.xota.xtail.nsg13_lv_pmos[ids] at=0.99u
+let pgate_code0_mv = pgate0*1e3
+let pgate_code15_mv = pgate15*1e3
+let pgate_from_balance_code0_mv = (pgate0 - balance0)*1e3
+let pgate_from_balance_code15_mv = (pgate15 - balance15)*1e3
+let load_margin_code0_mv = (pgate0 - vdsat0)*1e3
+let load_margin_code15_mv = (pgate15 - vdsat15)*1e3
+let pair_margin_code0_mv = (tail0 - pgate0 - abs(psat0))*1e3
+let pair_margin_code15_mv = (tail15 - pgate15 - abs(psat15))*1e3
+let bleed_code0_ua = ibleed0*1e6
+let bleed_code15_ua = ibleed15*1e6
+let tail_ua = abs(itail0)*1e6
+echo "pgate_code0_mv = $&pgate_code0_mv"
+echo "pgate_code15_mv = $&pgate_code15_mv"
+echo "pgate_from_balance_code0_mv = $&pgate_from_balance_code0_mv"
+echo "pgate_from_balance_code15_mv = $&pgate_from_balance_code15_mv"
+echo "load_margin_code0_mv = $&load_margin_code0_mv"
+echo "load_margin_code15_mv = $&load_margin_code15_mv"
+echo "pair_margin_code0_mv = $&pair_margin_code0_mv"
+echo "pair_margin_code15_mv = $&pair_margin_code15_mv"
+echo "bleed_code0_ua = $&bleed_code0_ua"
+echo "bleed_code15_ua = $&bleed_code15_ua"
+echo "tail_ua = $&tail_ua"
 
 * report the supply current at code 15, for power
 meas tran i_supply avg i(vsupply) from=9.9u to=10.0u

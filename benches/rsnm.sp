@@ -4,32 +4,35 @@
 * supply, bit lines and word line, each behind rppd
 vsup vdd 0 {vdd}
 vbl blsrc 0 {vdd}
-xrbl blsrc bl 0 rppd w=1u l=0.5u
-xrblb blsrc blb 0 rppd w=1u l=0.5u
+xrbl blsrc bl 0 rppd w=1u l=0.5u      ; source impedance of a precharged bit line
+xrblb blsrc blb 0 rppd w=1u l=0.5u    ; as xrbl
 vwl wlsrc 0 {vwl}
-xrwl wlsrc wl 0 rppd w=1u l=0.5u
+xrwl wlsrc wl 0 rppd w=1u l=0.5u      ; source impedance of the word-line driver
 
-* sweep source for both half-cell inputs
+xcell bl blb wl vdd 0 sram_cell
+
+* force one storage node at a time through its hierarchical name
 vsweep vin 0 0
-
-* left half of sram_cell, input qb swept, output q
-xpgl bl wl q 0 sg13_lv_nmos w=0.15u l=0.13u    ; as sram_cell xpgl
-xpdl q vin 0 0 sg13_lv_nmos w=0.30u l=0.13u    ; as sram_cell xpdl
-xpul q vin vdd vdd sg13_lv_pmos w=0.15u l=0.30u ; as sram_cell xpul
-
-* right half of sram_cell, input q swept, output qb
-xpgr blb wl qb 0 sg13_lv_nmos w=0.15u l=0.13u  ; as sram_cell xpgr
-xpdr qb vin 0 0 sg13_lv_nmos w=0.30u l=0.13u   ; as sram_cell xpdr
-xpur qb vin vdd vdd sg13_lv_pmos w=0.15u l=0.30u ; as sram_cell xpur
-
-.dc vsweep 0 {vdd} 1m
+rforce_qb vin xcell.qb 1e15    ; open until its sweep, 1 pA at most
+rforce_q vin xcell.q 1e15      ; open until its sweep, 1 pA at most
+.csparam vtop={vdd}
 
 .control
 set num_threads=1
-save v(q) v(qb)
-run
+save v(xcell.q) v(xcell.qb)
+
+* sweep qb and read q, then sweep q and read qb
+alter rforce_qb = 1e-3
+dc vsweep 0 $&vtop 1m
+alter rforce_qb = 1e15
+alter rforce_q = 1e-3
+dc vsweep 0 $&vtop 1m
+
+* write both halves on the one sweep
+let q = dc1.v(xcell.q)
+let qb = dc2.v(xcell.qb)
 set wr_singlescale
 set wr_vecnames
-wrdata rsnm_curves.txt v(q) v(qb)
+wrdata rsnm_curves.txt q qb
 .endc
 .end

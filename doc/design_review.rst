@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked cases through it by hand, and a
-second reading of the plan added three cases (R1 to R3). Each finding is kept here with the test or
-run that covers it. A finding that no run covers yet is marked pending, and its row is in
-signoff/pending.
+second reading of the plan added three cases (R1 to R3). After the first cut a second round read its
+netlists and the revised plan (DR9 to DR18). Each finding is kept here with the test or run that
+covers it. A finding that no run covers yet is marked pending, and its row is in signoff/pending.
+Figures are from the schematic periphery with the drawn cell, precharge and array extracted, and
+name their run in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -23,22 +25,23 @@ signoff/pending.
        the measured settling to 0.5 mV), and a sweep that forces the rail through 1 kOhm with the
        10 pF in place. Thresholds and the locked level are both the rail just before the pulse.
      - reg_step prints every step and ``t_settle_fine_ns``; the macro bench prints
-       ``wl_margin_mv`` (25.8 mV at tt). Steps are within 25 +- 1 mV at tt only, and the residue to
-       0.5 mV takes up to 540 ns at fs_hot: pending.
+       ``wl_margin_mv``. Every step lies between 18.8 and 25.5 mV at the five corners, and the
+       residue falls under 0.5 mV within 469.6 ns (fs_hot), inside N_SETTLE. The 25 +- 1 mV step
+       budget was replaced by DR16.
    * - DR2
      - A plain 5T OTA loop cannot reach 50 degrees without losing step accuracy.
      - serious
      - Miller capacitor with a nulling rppd from VDD_WL to the pass gate, pass sized for 105 mV
        at ss_cold code 15.
-     - reg_loop over all codes: 68.3 degrees worst, at fs_hot, over the five corners. The loop
-       gain of 40 dB at every code is not met (30 dB at tt, 17 dB at ss_cold): pending.
+     - reg_loop over all codes: 61.07 degrees worst (tt, code 0) over the five corners. The loop
+       gain of 40 dB at every code was replaced by DR16.
    * - DR3
      - A sweep that starts a level with the cell already holding the first write's value reports
        the lower direction.
      - serious
-     - Before every level each cell holds the opposite state, written at 0.975 V when it does not
-       already hold it (checked on the storage nodes). Each level is judged on ~P, P, ~P, P, and a
-       threshold is the lowest level from which every higher level passes.
+     - Every level starts with each cell holding P, so the trial's ~P and P writes flip every cell
+       both ways. After a level that fails, P is written back at the locked level before the next.
+       A threshold is the lowest level from which every higher level passes.
      - tests/test_sweep_asym.py (a cell made asymmetric by a series gate source in both signs, the
        answer is the higher direction), and the count of cells that pass, fail and pass again
        printed by the macro bench.

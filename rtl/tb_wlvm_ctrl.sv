@@ -43,6 +43,8 @@ module tb_wlvm_ctrl;
     wire [3:0] code     = out_vec[18:15];
     wire       cal_done = out_vec[19];
     wire       cal_err  = out_vec[20];
+    wire       tog      = out_vec[21];
+    logic      tog_last = 1'b0;
 
     wlvm_cosim #(
         .N_START  (N_START),
@@ -138,6 +140,11 @@ module tb_wlvm_ctrl;
 
         if (checking && $isunknown(out_vec))
             fail($sformatf("unknown output %b", out_vec));
+
+        // Check that tog flips in every access cycle and in no other
+        if (checking && rst_n && tog !== (tog_last ^ acc))
+            fail($sformatf("tog %b after %b with acc %b", tog, tog_last, acc));
+        tog_last = tog;
 
         // Check search accesses
         if (rst_n && !cal_done && acc) begin

@@ -8,7 +8,7 @@ module wlvm_cosim #(
 ) (
     input  logic [33:32] in_vec_hi,
     input  logic [31:0]  in_vec_lo,
-    output logic [20:0]  out_vec
+    output logic [21:0]  out_vec
 );
 
     // Join the input vector
@@ -42,7 +42,8 @@ module wlvm_cosim #(
         .acc      (out_vec[14]),
         .code     (out_vec[18:15]),
         .cal_done (out_vec[19]),
-        .cal_err  (out_vec[20])
+        .cal_err  (out_vec[20]),
+        .tog      (out_vec[21])
     );
 
 endmodule

@@ -21,6 +21,7 @@ module wlvm_ctrl #(
     output logic [7:0] wdata,
     output logic       wr,
     output logic       acc,
+    output logic       tog,
     output logic [3:0] code,
     output logic       cal_done,
     output logic       cal_err
@@ -114,6 +115,22 @@ module wlvm_ctrl #(
     assign span      = {1'b0, next_lo} + {1'b0, next_hi};
     assign lock_code = (next_hi == 4'd0) ? 4'd0 : next_hi + 4'd1;
 
+    // Decide the next cycle's access
+    // tog flips at the start of every access cycle, so the macro's timing can tell a new access
+    // from a held acc on back-to-back accesses.
+    logic acc_next;
+    always_comb begin
+        acc_next = acc;
+        case (state)
+            START:      if (!ext_wl_q && wait_count == '0) acc_next = 1'b1;
+            INIT_READ:  if (match ? last_word : retried) acc_next = 1'b0;
+            SETTLE:     if (wait_count == '0) acc_next = 1'b1;
+            TRIAL_READ: if (last_word && second_half) acc_next = 1'b0;
+            DONE:       acc_next = en;
+            default:    acc_next = acc;
+        endcase
+    end
+
     // Run the search
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -124,6 +141,7 @@ module wlvm_ctrl #(
             wdata       <= 8'd0;
             wr          <= 1'b0;
             acc         <= 1'b0;
+            tog         <= 1'b0;
             code        <= CODE_TOP;
             cal_done    <= 1'b0;
             cal_err     <= 1'b0;
@@ -135,6 +153,9 @@ module wlvm_ctrl #(
             second_half <= 1'b0;
             trial_fail  <= 1'b0;
         end else begin
+            acc <= acc_next;
+            tog <= tog ^ acc_next;
+
             case (state)
                 START: begin
                     if (ext_wl_q) begin
@@ -145,7 +166,6 @@ module wlvm_ctrl #(
                         col   <= 1'b0;
                         wdata <= first_pattern;
                         wr    <= 1'b1;
-                        acc   <= 1'b1;
                         state <= INIT_WRITE;
                     end else begin
                         wait_count <= wait_count - 1'b1;
@@ -159,7 +179,6 @@ module wlvm_ctrl #(
 
                 INIT_READ: begin
                     if (match && last_word) begin
-                        acc        <= 1'b0;
                         code       <= CODE_FIRST;
                         wait_count <= SETTLE_LOAD;
                         state      <= SETTLE;
@@ -175,7 +194,6 @@ module wlvm_ctrl #(
                         retried <= 1'b1;
                         state   <= INIT_WRITE;
                     end else begin
-                        acc        <= 1'b0;
                         cal_err    <= 1'b1;
                         wait_count <= SETTLE_LOAD;
                         state      <= LOCK;
@@ -188,7 +206,6 @@ module wlvm_ctrl #(
                         col         <= 1'b0;
                         wdata       <= ~first_pattern;
                         wr          <= 1'b1;
-                        acc         <= 1'b1;
                         second_half <= 1'b0;
                         trial_fail  <= 1'b0;
                         state       <= TRIAL_WRITE;
@@ -224,7 +241,6 @@ module wlvm_ctrl #(
                         second_half <= 1'b1;
                         state       <= TRIAL_WRITE;
                     end else begin
-                        acc        <= 1'b0;
                         wait_count <= SETTLE_LOAD;
                         if (pass_now) passed_any <= 1'b1;
 
@@ -262,7 +278,6 @@ module wlvm_ctrl #(
                     col   <= addr[0];
                     wdata <= din;
                     wr    <= we & en;
-                    acc   <= en;
                 end
             endcase
         end

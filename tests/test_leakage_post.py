@@ -29,7 +29,7 @@ def test_window_too_short_fails():
 
 
 def write_wave(path, rows):
-    path.write_text("time i(vcell) i(vpre)\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    path.write_text("time i(varray) i(vground)\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
 
 
 def run(folder):
@@ -37,16 +37,26 @@ def run(folder):
                           env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
 
 
-def test_main_sums_cells_and_bit_lines(tmp_path):
-    print("cells 300 nA and bit lines 100 nA give 0.4 uA")
-    rows = [(t, -300e-9, -100e-9) for t in np.linspace(0, 40e-9, 401)]
+def test_main_takes_the_supply(tmp_path):
+    print("an array supply of 400 nA with 390 nA returned through ground gives 0.4 uA")
+    rows = [(t, -400e-9, 390e-9) for t in np.linspace(0, 40e-9, 401)]
     write_wave(tmp_path / "leakage_wave.txt", rows)
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "i_array_ua = 0.40000" in result.stdout
+    assert "i_ground_ua = 0.39000" in result.stdout
 
 
 def test_main_fails_on_missing_and_garbled(tmp_path):
     assert run(tmp_path).returncode != 0
-    (tmp_path / "leakage_wave.txt").write_text("time i(vcell) i(vpre)\n" + "0 1 2\n" * 20 + "0 x 2\n")
+    (tmp_path / "leakage_wave.txt").write_text("time i(varray) i(vground)\n" + "0 1 2\n" * 20 + "0 x 2\n")
     assert run(tmp_path).returncode != 0
+
+
+def test_main_fails_on_a_missing_supply(tmp_path):
+    print("a waveform from the old bench, with separate cell and precharge supplies, is refused")
+    (tmp_path / "leakage_wave.txt").write_text(
+        "time i(vcell) i(vpre)\n" + "\n".join(f"{t:.3e} -3e-07 -1e-07" for t in np.linspace(0, 40e-9, 401)) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "i(varray)" in result.stderr

@@ -17,7 +17,7 @@ def op(kind, word, data, dout, stage=0, time=0.0, rail=0.8):
 
 def user_test(read_values):
     """Alternating writes and reads of P and ~P, each read answered by read_values in turn."""
-    sequence = [(1, 0, 1), (2, 0, 0), (1, 1, 0), (2, 1, 0), (1, 0, 0), (2, 0, 0), (1, 1, 1), (2, 1, 0)] * 2
+    sequence = [(1, 0, 1), (2, 0, 0), (1, 1, 0), (2, 1, 0), (1, 0, 0), (2, 0, 0), (1, 1, 1), (2, 1, 0)]
     ops = []
     answers = iter(read_values)
     previous_read = False
@@ -30,22 +30,22 @@ def user_test(read_values):
 
 def test_bit_errors_clean_and_flipped():
     print("bit errors of a clean read-back and of one flipped word")
-    good = [VDD, 0.0, 0.0, VDD] * 2
+    good = [VDD, 0.0, 0.0, VDD]
     assert post.bit_errors(user_test(good), VDD) == 0
-    assert post.bit_errors(user_test([VDD, VDD, 0.0, VDD] * 2), VDD) == 16
+    assert post.bit_errors(user_test([VDD, VDD, 0.0, VDD]), VDD) == 8
 
 
 def test_bit_errors_single_bit():
-    ops = user_test([VDD, 0.0, 0.0, VDD] * 2)
+    ops = user_test([VDD, 0.0, 0.0, VDD])
     ops[2]["dout"][3] = 0.0
     assert post.bit_errors(ops, VDD) == 1
 
 
 def test_bit_errors_missing_reads_and_no_calibration():
     print("missing reads count as wrong bits")
-    ops = user_test([VDD, 0.0, 0.0, VDD] * 2)[:4]
-    assert post.bit_errors(ops, VDD) == 8 * 7
-    assert post.bit_errors(user_test([VDD, 0.0, 0.0, VDD] * 2), VDD, calibrated=False) == 64
+    ops = user_test([VDD, 0.0, 0.0, VDD])[:4]
+    assert post.bit_errors(ops, VDD) == 8 * 3
+    assert post.bit_errors(user_test([VDD, 0.0, 0.0, VDD]), VDD, calibrated=False) == 32
 
 
 def synthetic_wave(access_times, period=10e-9):
@@ -144,3 +144,93 @@ def test_main_fails_on_missing_files(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches/post/macro_post.py")],
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_margin_quantized_at_code0():
+    print("a correct lock at code 0 whose threshold the scan places at the code-0 level")
+    levels = [level(0.634, [])]
+    thresholds, _ = post.sweep_thresholds(levels)
+    weakest = max(thresholds)
+    assert post.passes_at(levels, 0.634)
+    assert post.margin(0.634, weakest, 0.634, below_code0=True) == pytest.approx(0.035)
+    assert post.margin(0.634, weakest, 0.634) == pytest.approx(0.0)
+
+
+def test_passes_at_needs_the_level():
+    levels = [level(0.634, [7]), level(0.660, [])]
+    assert not post.passes_at(levels, 0.634)
+    assert post.passes_at(levels, 0.660)
+    with pytest.raises(post.MacroError):
+        post.passes_at(levels, 0.640)
+
+
+def edge_wave(code=0):
+    """One clock edge at 10 ns with a word line, SAE, data lines, enable and inputs around it."""
+    time = np.linspace(0, 20e-9, 20001)
+    wave = {"time": time}
+    wave["v(clk)"] = np.where((time >= 10e-9) & (time < 15e-9), VDD, 0.0)
+    wave["v(vdd_wl)"] = np.full_like(time, 0.6)
+    for bit in range(4):
+        wave[f"v(code{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    rise = np.clip((time - 10.5e-9) / 0.4e-9, 0, 1)
+    wave["v(xdut.wl15)"] = 0.6 * rise
+    wave["v(xdut.sae)"] = np.where(time >= 12e-9, VDD, 0.0)
+    for bit in range(8):
+        droop = np.clip((time - 10.5e-9) / 2e-9, 0, None) * (0.040 + 0.010 * bit)
+        wave[f"v(xdut.dl{bit})"] = VDD - droop
+        wave[f"v(xdut.dlb{bit})"] = np.full_like(time, VDD)
+    wave["v(xdut.wlen)"] = np.where(time >= 10.7e-9, VDD, 0.0)
+    wave["v(xdut.col_i)"] = np.where(time >= 10.5e-9, VDD, 0.0)
+    wave["v(xdut.wd0_i)"] = np.where(time >= 10.45e-9, VDD, 0.0)
+    return wave
+
+
+def test_sense_split_known_value():
+    print("split at SAE: the smallest bit, 1.5 ns into a 2 ns ramp of 40 mV")
+    splits = post.sense_splits(edge_wave(code=3), VDD)
+    assert len(splits) == 1
+    code, fire, split = splits[0]
+    assert code == 3
+    assert fire == pytest.approx(12e-9, abs=2e-12)
+    assert split == pytest.approx(0.030, abs=0.5e-3)
+
+
+def test_sense_split_without_sae_fails():
+    wave = edge_wave()
+    wave["v(xdut.sae)"][:] = 0.0
+    with pytest.raises(post.MacroError):
+        post.sense_splits(wave, VDD)
+
+
+def test_word_line_rise_known_value():
+    print("10 to 90 % of a 0.4 ns ramp is 0.32 ns, and 90 % is reached 0.86 ns after the edge")
+    rises = post.word_line_rises(edge_wave(), VDD)
+    assert len(rises) == 1
+    code, rise, delay = rises[0]
+    assert code == 0
+    assert rise == pytest.approx(0.32e-9, abs=5e-12)
+    assert delay == pytest.approx(0.86e-9, abs=5e-12)
+
+
+def test_word_line_that_stalls_fails():
+    wave = edge_wave()
+    wave["v(xdut.wl15)"] = np.minimum(wave["v(xdut.wl15)"], 0.3)
+    with pytest.raises(post.MacroError):
+        post.word_line_rises(wave, VDD)
+
+
+def test_interlock_takes_the_latest_input_in_both_orders():
+    print("enable at 10.7 ns after column at 10.5 ns and data at 10.45 ns gives 200 ps")
+    wave = edge_wave()
+    assert post.interlock_margins(wave, [10e-9], VDD)[0] == pytest.approx(200e-12, abs=2e-12)
+    wave["v(xdut.col_i)"], wave["v(xdut.wd0_i)"] = wave["v(xdut.wd0_i)"].copy(), wave["v(xdut.col_i)"].copy()
+    assert post.interlock_margins(wave, [10e-9], VDD)[0] == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_interlock_negative_when_enable_leads():
+    wave = edge_wave()
+    wave["v(xdut.wlen)"] = np.where(wave["time"] >= 10.3e-9, VDD, 0.0)
+    assert post.interlock_margins(wave, [10e-9], VDD)[0] == pytest.approx(-200e-12, abs=2e-12)
+    wave["v(xdut.wlen)"][:] = 0.0
+    with pytest.raises(post.MacroError):
+        post.interlock_margins(wave, [10e-9], VDD)

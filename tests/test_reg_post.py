@@ -213,9 +213,26 @@ def test_levels_and_step_errors(tmp_path):
     assert figures["step_6_mv"] == pytest.approx(27.0, abs=0.01)
     assert figures["step_11_mv"] == pytest.approx(22.0, abs=0.01)
     assert figures["step_error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["step_min_mv"] == pytest.approx(22.0, abs=0.01)
+    assert figures["step_max_mv"] == pytest.approx(28.0, abs=0.01)
     assert figures["level_error_mv"] == pytest.approx(3.0, abs=0.01)
     # the largest step is 12 to 13 (28 mV), 20 ns ln(28/5) = 34.5 ns to 5 mV
     assert figures["t_settle_ns"] == pytest.approx(20 * math.log(28 / 5), abs=0.2)
+
+
+@pytest.mark.parametrize("low, high", [(3, 11), (11, 3)])
+def test_smallest_and_largest_step_in_either_order(tmp_path, low, high):
+    print(f"step_post: level {low} is 8 mV low and level {high} is 6 mV high")
+    offsets = {low: -8e-3, high: 6e-3}
+    plan = [(k, 0.600 + 0.025 * k + offsets.get(k, 0.0), exponential(20e-9)) for k in range(16)]
+    time, value, codes = staircase(plan, step=1e-9, hold=0.5e-6)
+    write_step_wave(tmp_path / "step_wave.txt", time, value, codes)
+    status, figures = run_post("step_post.py", tmp_path)
+    assert status == 0
+    # the low level shortens the step into it to 17 mV and lengthens the step out of it to 33 mV
+    assert figures["step_min_mv"] == pytest.approx(17.0, abs=0.01)
+    assert figures["step_max_mv"] == pytest.approx(33.0, abs=0.01)
+    assert figures["step_error_mv"] == pytest.approx(8.0, abs=0.01)
 
 
 def test_step_missing_code_exits_nonzero(tmp_path):

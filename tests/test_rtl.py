@@ -100,7 +100,7 @@ def cosim_deck(vvp):
     """
     inputs = ([f"r{b}" for b in range(7, -1, -1)] + ["dhi"] * 8 + ["dlo"] * 16
               + ["drst", "dclk"])
-    outputs = (["err", "done", "c3", "c2", "c1", "c0", "acc", "wr"]
+    outputs = (["tog", "err", "done", "c3", "c2", "c1", "c0", "acc", "wr"]
                + [f"w{b}" for b in range(7, -1, -1)] + ["col", "q3", "q2", "q1", "q0"])
     lines = [
         "d_cosim check of wlvm_cosim against a two-word array model",

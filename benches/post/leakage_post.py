@@ -42,16 +42,16 @@ def window_mean(time, current, window=WINDOW):
 
 def main(folder):
     wave = read_wave(pathlib.Path(folder) / "leakage_wave.txt")
-    for name in ("time", "i(vcell)", "i(vpre)"):
+    for name in ("time", "i(varray)", "i(vground)"):
         if name not in wave:
             raise LeakageError(f"{name} is not in the waveform")
-    cells = -window_mean(wave["time"], wave["i(vcell)"])
-    bit_lines = -window_mean(wave["time"], wave["i(vpre)"])
-    print(f"leakage post: cells {cells * 1e9:.2f} nA, bit lines {bit_lines * 1e9:.2f} nA")
-    print(f"i_cells_ua = {cells * 1e6:.5f}")
-    print(f"i_bitlines_ua = {bit_lines * 1e6:.5f}")
-    print(f"i_array_ua = {(cells + bit_lines) * 1e6:.5f}")
 
+    # take the figure from the array's supply; the ground return is printed beside it
+    supply = -window_mean(wave["time"], wave["i(varray)"])
+    ground = window_mean(wave["time"], wave["i(vground)"])
+    print(f"leakage post: array supply {supply * 1e9:.2f} nA, ground return {ground * 1e9:.2f} nA")
+    print(f"i_ground_ua = {ground * 1e6:.5f}")
+    print(f"i_array_ua = {supply * 1e6:.5f}")
 
 if __name__ == "__main__":
     try:

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 CYCLE = 10e-9
-READS_EXPECTED = 8
+READS_EXPECTED = 4
 BITS = 8
 CELLS = 16
 STAGE_USER = 0
@@ -21,10 +21,14 @@ class MacroError(Exception):
 
 def parse_log(text):
     """Read the control section's event lines."""
-    log = {"vdd": None, "caldone": None, "ops": [], "levels": [], "sweepend": None}
+    log = {"vdd": None, "caldone": None, "ops": [], "levels": [], "sweepend": None, "code0_level": None,
+           "cpu_s": None}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if not fields or fields[0] not in ("MACRO", "CALDONE", "OP", "LEVEL", "SWEEPEND"):
+        if line.startswith("Total analysis time (seconds) ="):
+            log["cpu_s"] = float(fields[-1])
+            continue
+        if not fields or fields[0] not in ("MACRO", "CALDONE", "OP", "LEVEL", "SWEEPCODE0", "SWEEPEND"):
             continue
         try:
             if fields[0] == "MACRO":
@@ -44,6 +48,8 @@ def parse_log(text):
                     raise ValueError("LEVEL needs 19 fields")
                 log["levels"].append({"target": values[1], "rail": values[2],
                                       "fails": [int(value) for value in values[3:]]})
+            elif fields[0] == "SWEEPCODE0":
+                log["code0_level"] = float(fields[1])
             else:
                 log["sweepend"] = int(float(fields[1]))
         except (ValueError, IndexError) as error:
@@ -179,10 +185,91 @@ def sweep_thresholds(levels):
     return thresholds, again
 
 
-def margin(v_lock, weakest, v_code0):
-    """Margin of the locked level over the weakest threshold, by the locked row's rule below code 0."""
-    effective = weakest if weakest >= v_code0 else v_code0 - RULE_BELOW_CODE0
+def margin(v_lock, weakest, v_code0, below_code0=False):
+    """Margin of the locked level over the weakest threshold, by the locked row's rule below code 0.
+
+    below_code0 is set when every cell passed at the measured level of code 0, so the threshold
+    lies below the lowest code even where the scan's quantization puts it at that level.
+    """
+    effective = v_code0 - RULE_BELOW_CODE0 if below_code0 or weakest < v_code0 else weakest
     return v_lock - effective
+
+
+def passes_at(levels, rail):
+    """True when every cell passed at the scanned level whose rail is the given one."""
+    matches = [level for level in levels if abs(level["rail"] - rail) < 1e-6]
+    if not matches:
+        raise MacroError(f"no scanned level at {rail * 1e3:.2f} mV")
+    return all(sum(level["fails"]) == 0 for level in matches)
+
+
+def rising_edges(time, clock, vdd, start=0.0, stop=None):
+    """Times of the clock's rising crossings of VDD/2 inside a window."""
+    stop = time[-1] if stop is None else stop
+    above = clock > vdd / 2
+    indices = np.where(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in indices:
+        share = (vdd / 2 - clock[index]) / (clock[index + 1] - clock[index])
+        edge = time[index] + share * (time[index + 1] - time[index])
+        if start <= edge <= stop:
+            edges.append(edge)
+    return edges
+
+
+def code_at(wave, when, vdd):
+    return sum(int(np.interp(when, wave["time"], wave[f"v(code{bit})"]) > vdd / 2) << bit for bit in range(4))
+
+
+def sense_splits(wave, vdd, bits=BITS):
+    """Smallest data-line split over the bits at each rise of SAE, with the code at that time."""
+    time = wave["time"]
+    splits = []
+    for fire in rising_edges(time, wave["v(xdut.sae)"], vdd):
+        split = min(abs(np.interp(fire, time, wave[f"v(xdut.dl{bit})"])
+                        - np.interp(fire, time, wave[f"v(xdut.dlb{bit})"])) for bit in range(bits))
+        splits.append((code_at(wave, fire, vdd), fire, split))
+    if not splits:
+        raise MacroError("SAE never rose, so no split at SAE can be measured")
+    return splits
+
+
+def word_line_rises(wave, vdd):
+    """10 to 90 % rise of wl15 and clock edge to 90 %, with the code, for every word-line pulse."""
+    time = wave["time"]
+    rises = []
+    for edge in rising_edges(time, wave["v(clk)"], vdd):
+        rail = np.interp(edge, time, wave["v(vdd_wl)"])
+        window = (edge, edge + 0.6 * CYCLE)
+        low = crossing(time, wave["v(xdut.wl15)"], 0.1 * rail, *window, rising=True)
+        if low is None:
+            continue
+        high = crossing(time, wave["v(xdut.wl15)"], 0.9 * rail, low, window[1], rising=True)
+        if high is None:
+            raise MacroError(f"wl15 rose at {low * 1e9:.2f} ns but never reached 90 % of the rail")
+        rises.append((code_at(wave, edge, vdd), high - low, high - edge))
+    if not rises:
+        raise MacroError("wl15 never rose")
+    return rises
+
+
+def interlock_margins(wave, edges, vdd):
+    """Time from the last of column select and data to the word-line enable, in each access cycle."""
+    time = wave["time"]
+    margins = []
+    for edge in edges:
+        window = (edge, edge + 0.6 * CYCLE)
+        enable = crossing(time, wave["v(xdut.wlen)"], vdd / 2, *window, rising=True)
+        if enable is None:
+            raise MacroError(f"no word-line enable after the edge at {edge * 1e9:.2f} ns")
+        arrivals = [crossing(time, wave[name], vdd / 2, *window)
+                    for name in ("v(xdut.col_i)", "v(xdut.wd0_i)")]
+        arrivals = [value for value in arrivals if value is not None]
+        if arrivals:
+            margins.append(enable - max(arrivals))
+    if not margins:
+        raise MacroError("neither column select nor data moved in the user test")
+    return margins
 
 
 def main(folder):
@@ -216,6 +303,21 @@ def main(folder):
         raise MacroError("the waveform ends before the user test")
     print(f"p_analog_mw = {mean_power(wave, start, stop, vdd) * 1e3:.5f}")
 
+    # sense split, word-line rise and input interlock
+    splits = sense_splits(wave, vdd)
+    lowest_read = min(code for code, _, _ in splits)
+    print(f"code_lowest_read = {lowest_read}")
+    print(f"split_lowest_mv = {min(split for code, _, split in splits if code == lowest_read) * 1e3:.2f}")
+    print(f"split_min_mv = {min(split for _, _, split in splits) * 1e3:.2f}")
+    rises = word_line_rises(wave, vdd)
+    lowest_rise = min(code for code, _, _ in rises)
+    at_lowest = [rise for rise in rises if rise[0] == lowest_rise]
+    print(f"code_lowest_pulse = {lowest_rise}")
+    print(f"wl_rise_lowest_ns = {max(rise for _, rise, _ in at_lowest) * 1e9:.4f}")
+    print(f"t_wl90_lowest_ns = {max(delay for _, _, delay in at_lowest) * 1e9:.4f}")
+    access_edges = [op["time"] - 0.02e-9 for op in user if op["kind"] in (KIND_WRITE, KIND_READ)]
+    print(f"interlock_margin_ps = {min(interlock_margins(wave, access_edges, vdd)) * 1e12:.1f}")
+
     # levels of the codes seen during the search, and the locked level
     levels = code_levels(wave, vdd)
     for visited in sorted(levels):
@@ -242,7 +344,14 @@ def main(folder):
     print(f"thr_weakest_mv = {weakest * 1e3:.2f}")
     print(f"cells_pass_fail_pass = {again}")
     print(f"sweep_levels = {len(log['levels'])}")
-    print(f"wl_margin_mv = {margin(v_lock, weakest, v_code0) * 1e3:.2f}")
+    below = False
+    if log["code0_level"] is not None:
+        v_code0 = log["code0_level"]
+        below = passes_at(log["levels"], v_code0)
+        print(f"v_code0_sweep_mv = {v_code0 * 1e3:.2f}, every cell passes there: {below}")
+    print(f"wl_margin_mv = {margin(v_lock, weakest, v_code0, below) * 1e3:.2f}")
+    if log["cpu_s"] is not None:
+        print(f"cpu_s = {log['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 CURVES = "rsnm_curves.txt"
-COLUMNS = ["v-sweep", "v(q)", "v(qb)"]
+# the bench names its vectors q and qb; older butterflies name them v(q) and v(qb)
+HEADERS = (["v-sweep", "q", "qb"], ["v-sweep", "v(q)", "v(qb)"])
 MIN_ROWS = 50
 ZERO_V = 1e-6
 
@@ -22,13 +23,13 @@ def load_curves(path):
         raise CurveError(f"{path} is missing")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise CurveError(f"{path} does not start with the columns {' '.join(COLUMNS)}")
+    if not lines or lines[0] not in HEADERS:
+        raise CurveError(f"{path} does not start with the columns {' '.join(HEADERS[0])}")
     try:
         data = np.array([[float(word) for word in row] for row in lines[1:]])
     except ValueError as error:
         raise CurveError(f"{path} holds a value that is not a number: {error}")
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS):
+    if data.ndim != 2 or data.shape[1] != len(HEADERS[0]):
         raise CurveError(f"{path} has rows of the wrong length")
     if data.shape[0] < MIN_ROWS:
         raise CurveError(f"{path} has {data.shape[0]} rows, fewer than {MIN_ROWS}")

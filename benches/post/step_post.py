@@ -138,6 +138,8 @@ def main():
     step_sizes = [(levels[code + 1] - levels[code]) * 1e3 for code in range(15)]
     for code, size in enumerate(step_sizes):
         print(f"step_{code}_mv = {size:.2f}")
+    print(f"step_min_mv = {min(step_sizes):.2f}")
+    print(f"step_max_mv = {max(step_sizes):.2f}")
     print(f"step_error_mv = {max(abs(size - 25) for size in step_sizes):.2f}")
     errors = [levels[code] * 1e3 - (600 + 25 * code) for code in CODES]
     print(f"level_error_mv = {max(abs(e) for e in errors):.2f}")

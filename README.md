@@ -20,11 +20,12 @@ so every cell then writes at the lowest safe word-line level with read stability
  +-v---v----v----v--v--v-----v-------v------+      +--------v-----------------+---------+
  | wlvm_ctrl (SystemVerilog in d_cosim)     |      | vddwl_reg: ota5t drives a PMOS     |
  | port registers, user/search mux, search  |----->| pass, Miller Cc + Rz, 10 pF, 40 uA |
- +--+---------+--------+---------+----------+ code | bleed, wl_ladder (16 rppd taps)    |
-    | row     | col    | wdata   | wr, acc         +-----------------+------------------+
+ +--+---------+--------+---------+----------+ code | bleed set by VREF over an rppd,    |
+    | row     | col    | wdata   | wr, acc, tog    | wl_ladder (16 rppd taps)           |
+    |         |        |         |                 +-----------------+------------------+
  +--v------------+     |         |                                   | VDD_WL
- | row_decoder,  |  timing: precharge, word-line enable, write pulse, |
- | wl_driver on  |  SAE from a replica bit line on VDD_WL             |
+ | row_decoder,  |  timing: access latch on tog, precharge, word-line |
+ | wl_driver on  |  enable, write pulse, SAE from a replica bit line  |
  | VDD_WL        |==> WL[15:0] <--------------------------------------+
  +---------------+   +----------------------------------------------------------+
                      | sram_array 16x16 sram_cell, precharge per column pair     |
@@ -93,8 +94,10 @@ after the lock, and the port then belongs to you. A search over one row takes 46
 The project needs `signoff`, the sign-off command that is installed on this machine. It judges what
 the project builds against the locked limits in signoff/moswlvm.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in signoff/pending. The project also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys
-and the IHP SG13G2 kit under $PDK_ROOT.
+listed in signoff/pending. The project also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys,
+KLayout, Magic and Netgen (for the drawn core's checks) and the IHP SG13G2 kit under $PDK_ROOT.
+scripts/setup.sh installs the Python packages that the scripts import (numpy, pytest and, where
+python3 lacks it, klayout).
 
 On a fresh machine, run the macro bench at the typical corner:
 
@@ -104,17 +107,29 @@ and run the tests, which is what CI runs:
 
     bash scripts/setup.sh && make test
 
-`make signoff` runs the whole sign-off, and `make bench BENCH=reg_step CORNER=ff_hot` runs one bench
-at one corner. scripts/gen_array.py, scripts/gen_decoder.py and scripts/gen_top.py type out the
-array, row decoder and top-cell netlists (`make netlists`). Their outputs are committed and say so.
+`make signoff` runs the whole sign-off of the macro, and `make bench BENCH=reg_step CORNER=ff_hot`
+runs one bench at one corner. CI runs `signoff run` on each of the three configurations:
+signoff/moswlvm.toml (the macro, kind models), signoff/sram_cell.toml and signoff/sram_array.toml
+(the drawn cell and array, kind analog, with DRC, LVS and extraction).
+
+`make layout` draws build/gds/sram_cell.gds, precharge.gds and sram_array.gds from the KLayout
+scripts in layout/, and `make rules` measures LU.b and the wide-line spacing rules on them with
+layout/kit_rules.py (part of `make test`). `make crossings` runs each block's shortest bench once at
+the crossings of the operating ranges, outside CI (doc/crossings.md). scripts/gen_array.py,
+scripts/gen_decoder.py and scripts/gen_top.py type out the array, row decoder and top-cell netlists
+(`make netlists`). Their outputs are committed and say so. gen_top.py writes the top cell twice:
+moswlvm around the drawn array, and moswlvm_crit around the critical row and column view that the
+macro bench simulates.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file, SPICE, with the reason for each size beside the device |
+| layout/ | KLayout scripts that draw the cell, precharge and array, the kit-rule script and the plot script |
 | rtl/ | the controller, its d_cosim wrapper and its testbench |
-| benches/ | ngspice decks, and post/ for the figures that the project measures itself |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements, with inputs in tests/cases/ |
-| doc/ | design notes and the design review |
+| benches/ | ngspice decks, the bench list shared by the configurations, and post/ for the figures that the project measures itself |
+| signoff/ | the three configurations, the locked limits and the pending list |
+| crossings/ | the corners of the crossings run, outside CI |
+| tests/ | tests of the measurements and of the kit-rule script, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design notes, the design review, the crossings record and the PNGs of the drawn cell and array |

@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a failure met while designing the first cut, with its cause and the fix. Figures are
-from the schematic.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the
+schematic unless an entry says extracted, and each names the run that made it where that is not the
+bench of its block at tt.
 
 ## Bit cell
 
@@ -9,6 +10,20 @@ from the schematic.
 the pass gate barely overpowers it, and the weakest of 256 cells at sf_cold would sit above the top
 code. The pull-up was lengthened to 0.30 um, which gives 0.70 V at tt and 0.825 V at sf_cold for a
 nominal cell, and 0.59 V at fs_hot (scan of one cell in 12.5 mV steps, bit line at ground).
+
+**Word-line contact notch.** The first DRC of the drawn cell failed Gat.b twice. The word-line poly
+reached its contact pad through a 0.13 um stub, which left a 0.095 um notch between pad and line. The
+pad now reaches down to the word-line poly as one 0.30 um wide rectangle.
+
+**Cross-coupling in a mirrored cell.** The two cross-coupling connections cannot both be drawn in
+poly at one height without crossing. The left gate's poly reaches qb at 1.26 um and the right gate's
+poly reaches q at 1.665 um. The six devices, their poly direction and their neighbours are exact
+mirror images, but those two poly branches are not.
+
+**Ties in every leaf.** Bit-line contacts and the Metal3 ground rail sit on the bit-line edge, the
+pull-down sources on the side edges and the substrate ties on the corners, shared by four cells. The
+n-well tie and the Metal1 VDD rail sit on the supply edge. The array therefore needs no tap rows, and
+each leaf passes LU.b, DRC and LVS on its own. The precharge gained a vss port for its ties.
 
 ## Array and macro view
 
@@ -21,6 +36,15 @@ rows 0 to 14 (which never rise in this view) lose only their gate load.
 made idle clock cycles cost 4.3 s. The macro deck sets xtrtol=7 and a 1 ns maximum step, which
 brought an idle cycle to 1.6 s.
 
+**The macro view and the drawn array are two cells.** Once sram_array carries its layout, signoff
+replaces every sram_array in a deck with the extracted 16 x 16 array, which would have put 1584 more
+devices into the macro bench. scripts/gen_top.py therefore types out the top cell twice, as moswlvm
+around sram_array and as moswlvm_crit around sram_crit, and the macro bench holds moswlvm_crit.
+
+**Read SNM from a copy of the cell.** The first cut's rsnm bench repeated the six devices to break
+the loop, so the extracted cell could not be simulated. The bench now forces one storage node of
+sram_cell through its hierarchical name and reads the other, one half after the other.
+
 ## Controller
 
 **A 34-bit input port folded bits 33:32 onto clk and rst_n.** ngspice's Icarus shim keeps a port in
@@ -31,6 +55,15 @@ deck still lists one bracket of 34 nodes from rdata[7] down to clk.
 clock-to-output budget.
 
 **`cell` as a testbench array name.** It is a reserved word in Verilog and was renamed.
+
+**An enable that waits for its own inputs.** The first cut's word-line enable waited for a clock
+delay chain of about 0.4 ns at ff_hot, while row, column and data leave the controller 0.4 ns after
+the clock and then pass an input buffer, so a write could start on the old column. A chain long
+enough at ff_hot would have cost about 0.9 ns at ss_cold. The controller now has one more output, tog,
+which flips at the start of every access cycle and leaves through the same bridge and buffer as row,
+column and data. The timing block holds tog in a latch that is transparent while CLK is low, and an
+access starts when tog differs from its held copy. The enable therefore waits for the same path as
+its inputs at every corner, and an idle cycle toggles nothing past that latch.
 
 ## Regulator
 
@@ -51,6 +84,48 @@ to 7.5 um gave 41 uA.
 15. 1 pF with a 20 kOhm nulling resistor gave 203 ns and 71 degrees.
 
 **Power of 119 uW at tt.** Bias and bleed ran above nominal. After the two fixes above it is 101 uW.
+
+**0-to-15 settling of 358 ns at fs_hot.** At code 15 with 105 mV of headroom the pass runs in
+triode, its own gain falls below 1 and the Miller effect vanishes, so the top codes settle with a
+time constant of about Cc over the feedback ratio, the OTA's gm and the pass gain (about 100 ns with
+1 pF). Cc was cut to 0.5 pF and Rz raised to 55 kOhm to hold the phase margin at code 0, which gives
+262.6 ns and 61.8 degrees at fs_hot. An Rz of 80 kOhm drops the margin to 51 degrees because the pole
+at the pass gate moves in.
+
+**Bleed from 27 to 59 uA over the corners.** The bias followed VDD. Every regulator current is now
+set by 0.30 V of VREF over a 60 kOhm rppd, forced by an ota5t and an NMOS follower with 1 pF on the
+follower's gate, and the bleed runs 39 to 47 uA over every corner and code. Note that the currents
+then scale with VREF, which the macro bench steps by a few percent in its direct sweep.
+
+**Phase margin fell to 57 degrees once the tap kept its load.** With the loop broken for the AC
+bench, the OTA's gate had moved off the tap and the tap carried no input capacitance. A copy of the
+OTA now sits on the tap in the loop bench, and Rz was set again for it.
+
+**Level error out of reach at ff_hot and sf_cold.** The 5T OTA's output PMOS leaves saturation
+above VREF plus its threshold, about 0.645 V at ff_hot, whatever its length, and the NMOS load
+bounds the output below at about 0.25 V. Over the corners the pass gate needs at least 0.5 V of
+spread, from about 0.2 V at fs_hot code 15 to about 0.72 V at ff_hot code 0, whatever the pass
+size. Three attempts are recorded. The first cut gave 31.6 mV at ff_hot and 22.3 mV at fs_hot. A DC
+scan of 32 combinations of pair, load and pass size with an ideal 40 uA bleed gave no worst case
+under 36 mV. The present design (VREF bias, 8 um pass, 4/4 um loads) gives 74.2 mV at ff_hot, 23.9 mV
+at sf_cold and about 12 mV elsewhere. It keeps the headroom corners regulated, and the error at ff_hot
+and sf_cold is an almost constant offset, so the steps stay 22 to 25.5 mV. An amplifier whose output
+reaches about VDD less 0.6 V, or a second gain stage, would close it, and both change the specified
+topology. Because the bias no longer follows VDD, the ff_hot error grew from 31.6 mV: the old bleed
+rose with VDD and pulled the pass gate down at 1.32 V.
+
+**EXT_WL still draws 34 uA.** The pass-off PMOS pulls the pass gate up, and current then flows back
+through the OTA's output PMOS, the input PMOS on the tap side and the NMOS diode. A footer on the
+OTA's NMOS sources, driven by ext_n, would cut it. It changes the ota5t port list and is open.
+
+## Word-line driver and replica
+
+**Word-line PMOS five times too weak at 0.6 V.** The first cut's 1.5 um PMOS was sized for a
+0.75 V rail. It is now 6 um in four fingers, which gives a 10 to 90 % rise of 0.20 ns at code 3
+at tt (macro bench). The replica word line is driven by the same wl_driver and carries the other 28
+pass gates of a real word line beside the wire estimate, so SAE tracks the real word line at low
+codes. The word line then reaches 90 % about 1.5 ns after the clock edge at tt, most of it the
+controller's 0.4 ns and the decode.
 
 ## Sense amplifier and output latch
 
@@ -77,6 +152,35 @@ d_cosim in place.
 
 **`stop when time > t` fires again at once on resume.** The condition still holds after the stop, so
 every stop is deleted before the next is set.
+
+**The search alone took 10 CPU minutes.** An idle cycle cost 1.6 s of CPU in the first cut and 1.1 s
+once the timing block stopped toggling, about 33 time points a cycle of which each clock edge adds
+about 15, at 3.5 Newton iterations a point. An access cycle costs about 3.7 s, and device evaluation
+is 87 % of the time. A sine-wave clock (fewer points but 90 ms a point), 1 ns clock edges, a 5 ns
+maximum step (0.9 s an idle cycle), trapezoidal integration and the bypass option were tried on
+200 ns of idle cycles, and none brought an idle cycle below 0.9 s. The operating point took 70 s
+through failed gmin stepping, and gminsteps=0 goes straight to source stepping in 9.5 s. The user
+test is now one pass of P and ~P over both words, and the sweep scans only inside the search's
+bracket. N_SETTLE cannot shrink, because the slowest settling to 0.5 mV is 469.6 ns (fs_hot). A run
+at tt takes about 16 CPU minutes against the 10 budgeted, and the budget stays open.
+
+**Mismatch runs stop in writes.** A cut of the ss_cold 85 C seed-2 run of the first cut (stop at
+3.04 us in a trial write) showed the mechanism. The weakest cell of the write was half way through
+its flip, whose regenerative time constant is about 25 ps (0.6 fF against 25 uS), while the
+accepted steps across the flips were up to 250 ps. The charge error control cannot see a storage
+node, because chgtol (1e-14 C) is about 20 times the node's whole charge. Over so long a step the
+latch is solved close to its trip point, the PSP models have no Newton voltage limiting, and the
+attempt diverges (the rppd models then report iterates above 9.9e9 V). ngspice retries with a step
+cut by 8, but the kit's OSDI devices evaluate at the last, diverged iterate instead of a prediction
+from the accepted states, so every retry fails down to the smallest step. The reduced deck (the
+stopping column with its drawn mismatch values pinned and the controller replayed) follows the full
+run but never stops, so the stop needs the full deck's exact step history. The supply ramp was
+removed by starting from the operating point. A tighter chgtol (1e-15) shortened the steps across a
+flip from 178 to 134 ps and took the ss_cold 85 C seed-2 run past its stop, at 1.5 times the CPU
+time, but the new bench at ss_cold still stopped with it in a user-test write (no mismatch, 4.81 us)
+and in a sweep write (sample 1, 6.17 us), so it was not kept. chgtol of 1e-16 (79 ps steps) costs
+2.5 times the CPU time and reltol of 1e-4 (117 ps) 3 times. The rows whose runs still stop are listed
+in signoff/pending.
 
 **The first macro run was cut off at its 20-minute limit** in the sweep's third level. The bench's
 time limit is now 60 minutes, and the clock starts 100 ns before reset is released instead of at the

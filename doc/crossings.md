@@ -1,0 +1,39 @@
+# Crossings of the operating ranges
+
+The five signed-off corners hold process, supply and temperature together at their usual pairings.
+The runs below cross them once, outside CI, where the specification's ranges allow: slow and cold at
+high supply, fast and hot at low supply, and the passives against the transistors. Each block ran its
+shortest bench once at each crossing, without mismatch, on the schematic periphery with the drawn
+cell, precharge and array extracted. You can repeat them with `make crossings`, which runs
+`signoff sim crossings/crossings.toml` over the corners that crossings/crossings.toml defines.
+
+| crossing | process | VDD | temperature | rppd and MIM |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | -20 C | wcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ss_passive_bcs | ss | 1.08 V | -20 C | bcs |
+| ff_passive_wcs | ff | 1.32 V | 85 C | wcs |
+
+## Blocks
+
+Figures from `signoff sim crossings/crossings.toml reg_loop reg_step reg_start rsnm sa_offset leakage
+--corner ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0` (schematic regulator and
+sense amplifier, extracted cell and array).
+
+| figure | limit | ss_cold_high | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|---|
+| reg_loop.pm_deg, worst code | >= 50 deg | 61.84 | 58.75 | 57.64 | 91.50 |
+| reg_step.t_settle_ns | <= 300 ns | 161.7 | 235.8 | 176.8 | 270.8 |
+| reg_step.t_settle_fine_ns, to 0.5 mV | <= 600 ns (N_SETTLE) | 257.8 | 443.4 | 332.5 | 395.6 |
+| reg_step.step_min_mv / step_max_mv | 12.5 to 30 mV | 24.90 / 25.33 | 18.84 / 25.18 | 21.31 / 24.89 | 19.04 / 26.32 |
+| reg_step.level_error_mv (project row) | <= 15 mV | 13.85 | 8.84 | 15.00 | **120.88** |
+| reg_start.t_start_ns | <= 1000 ns | 211.7 | 237.9 | 254.9 | 204.4 |
+| rsnm.rsnm_mv, nominal cell | >= 120 mV | 402.88 | 175.04 | 283.35 | 262.23 |
+| sa_offset.sae_to_dout_ns | <= 0.4 ns (budget) | 0.200 | 0.213 | 0.323 | 0.155 |
+| leakage.i_array_ua | <= 1 uA | 0.00089 | 0.30725 | 0.00029 | 0.34859 |
+
+Every locked row holds at every crossing. The project's level row misses at ff_passive_wcs by the
+same mechanism as at ff_hot, only further: fast PMOS and slow rppd at 1.32 V put the pass gate near
+0.75 V, above the top of the five-transistor OTA's output range, and the loop gain falls to 15 dB.
+Every step still lies between 19 and 26.3 mV there, so the lock window is kept, and the case is listed
+in signoff/pending with the level row.
