@@ -316,6 +316,15 @@ while sweeping = 1
     wrdata macro_wave.txt v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7) v(xdut.sae) v(xdut.wlen) v(xdut.we_p) v(xdut.col_i) v(xdut.wd0_i) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dl4) v(xdut.dl5) v(xdut.dl6) v(xdut.dl7) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3) v(xdut.dlb4) v(xdut.dlb5) v(xdut.dlb6) v(xdut.dlb7)
     echo USEREND $&vlock
     rusage time
+
+    * sweep only where mismatch is drawn
+    * No row judges the margin of a run without mismatch, whose sixteen cells are identical and
+    * flip together at the threshold, so such a run ends after the user test.
+    let drawn = abs(@n.xdut.xtiming.xckn.nsg13_lv_nmos[delvto])
+    if drawn = 0
+      let sweeping = 0
+      echo SWEEPSKIP no mismatch drawn
+    end
   end
 
   * judge a sweep level

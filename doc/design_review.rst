@@ -76,6 +76,81 @@ name their run in the README's table of results.
      - minor
      - The word line of a read ends right after SAE.
      - analog_power at tt, 0.224 mW.
+   * - DR9
+     - The replica word line carried half a real word line's load, so SAE fired early at low codes.
+     - serious
+     - The replica word line is driven by a wl_driver and carries the other 28 pass gates of a word
+       line and its wire estimate. The macro bench prints the smallest data-line split at SAE over
+       every read, and at the lowest code that the run reads.
+     - The project row sense_split (``macro.split_min_mv`` at least 6 sigma of the sense offset plus
+       20 mV, 50.3 mV) at every corner with mismatch: {DR9}.
+   * - DR10
+     - The word-line PMOS was five times too weak for its stated rise at 0.6 V.
+     - serious
+     - 6 um in four fingers, four times the first cut.
+     - The project row wl_rise (``macro.wl_rise_lowest_ns``, 10 to 90 % at the lowest code that the
+       run pulses, at most 1 ns) at every corner, and read_access: {DR10}.
+   * - DR11
+     - The headroom corner is fs_hot code 15, and the bias followed VDD.
+     - serious
+     - Every regulator current is VREF over a 60 kOhm rppd. reg_step and reg_loop print the pass gate,
+       its distance from the OTA's balance voltage and the load's saturation margin at codes 0 and 15.
+     - reg_step and reg_loop at every corner: the NMOS load keeps 14 mV or more of saturation margin
+       (fs_hot code 15), and the output PMOS leaves saturation at ff_hot (-107 mV), which is the
+       level error listed under DR16.
+   * - DR12
+     - A forced-rail sweep recovers from droop faster than the regulated rail of a trial.
+     - serious
+     - The sweep keeps the loop closed at the locked code, steps the bench's VREF, repeats the
+       trial's writes and reads and judges on the storage nodes. Note that the regulator's currents
+       now scale with VREF by the few percent that the sweep steps it.
+     - cal_margin at every corner with mismatch: {DR12}.
+   * - DR13
+     - WLEN and WE_P were not interlocked with column select and data at ff_hot.
+     - serious
+     - The controller's tog output leaves with row, column and data through the same bridge and
+       buffer, and the timing block starts an access when tog differs from its latched copy.
+     - The project row input_interlock (``macro.interlock_margin_ps``, enable after the last of
+       column select and data, at least 50 ps) at every corner: {DR13}. The row address is held in
+       the macro bench, so its path is covered by its gate count (three gates after the buffer
+       against six on the enable), not by a run.
+   * - DR14
+     - A bit cell or precharge drawn without ties fails its own DRC and LVS.
+     - serious
+     - Every leaf holds its substrate and n-well ties on the edges that mirrored neighbours share.
+     - drc and lvs of sram_cell (signoff/sram_cell.toml) and of precharge and sram_array
+       (signoff/sram_array.toml) pass, and layout/kit_rules.py finds every N+ area within 1.21 um of
+       a tie.
+   * - DR15
+     - The search alone used up the macro's CPU budget.
+     - serious
+     - An idle cycle no longer toggles the timing block, the operating point skips gmin stepping,
+       the user test is one pass of P and ~P, and the sweep scans only inside the search's bracket.
+       N_SETTLE stays at 60 cycles, because the slowest settling to 0.5 mV is 469.6 ns (fs_hot).
+     - The CPU time that every macro run prints: {DR15}. Pending.
+   * - DR16
+     - Loop gain of 40 dB and steps of 25 +- 1 mV are out of reach for a 5T OTA.
+     - serious
+     - Steps of 12.5 to 30 mV, residue under 0.5 mV within N_SETTLE, settling closed by bandwidth, and
+       the level error a project row of 15 mV.
+     - reg_step: every step 18.8 to 25.5 mV, settling 133.6 to 262.6 ns, fine settling at most
+       469.6 ns. reg_level misses at ff_hot (74.2 mV) and sf_cold (23.9 mV) after three recorded
+       attempts: pending.
+   * - DR17
+     - With mismatch, writes near a threshold stop the transient as well as the supply ramp.
+     - serious
+     - The run starts from the operating point with the supplies up, which removes the ramp. A cut of
+       the ss_cold 85 C seed-2 run showed the cause: a step of up to 250 ps across a cell flip whose
+       regenerative time constant is about 25 ps, which the charge error control does not see
+       (chgtol is 20 times a storage node's charge), a Newton attempt that diverges, and retries
+       that start from the diverged iterate because the kit's OSDI devices have no prediction step.
+     - function at every corner with mismatch: {DR17}.
+   * - DR18
+     - A correct lock at code 0 could score below 10 mV through the sweep's quantization.
+     - moderate
+     - A lock at code 0 is judged at the measured code-0 level itself, and where every cell passes
+       there the threshold counts as below the lowest code.
+     - tests/test_macro_post.py, test_margin_quantized_at_code0 (0.634 V lock and level, 35 mV).
    * - R1
      - No row checks the absolute level of VDD_WL, so a regulator that cannot bring code 0 below
        0.75 V at ff_hot still passes cal_margin while the real margin is 100 mV.

@@ -234,3 +234,11 @@ def test_interlock_negative_when_enable_leads():
     wave["v(xdut.wlen)"][:] = 0.0
     with pytest.raises(post.MacroError):
         post.interlock_margins(wave, [10e-9], VDD)
+
+
+def test_parse_log_reads_a_skipped_sweep():
+    print("a run without mismatch ends after the user test")
+    log = post.parse_log("MACRO vdd 1.2\nCALDONE 1 5e-6 6\nSWEEPSKIP no mismatch drawn\n")
+    assert log["sweep_skipped"] is True
+    assert post.parse_log("MACRO vdd 1.2\nCALDONE 1 5e-6 6\n")["sweep_skipped"] is False
+

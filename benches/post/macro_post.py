@@ -22,11 +22,14 @@ class MacroError(Exception):
 def parse_log(text):
     """Read the control section's event lines."""
     log = {"vdd": None, "caldone": None, "ops": [], "levels": [], "sweepend": None, "code0_level": None,
-           "cpu_s": None}
+           "cpu_s": None, "sweep_skipped": False}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if line.startswith("Total analysis time (seconds) ="):
             log["cpu_s"] = float(fields[-1])
+            continue
+        if fields and fields[0] == "SWEEPSKIP":
+            log["sweep_skipped"] = True
             continue
         if not fields or fields[0] not in ("MACRO", "CALDONE", "OP", "LEVEL", "SWEEPCODE0", "SWEEPEND"):
             continue
@@ -334,7 +337,14 @@ def main(folder):
         print(f"v_code0 estimated from code {lowest} less nominal steps")
     print(f"v_code0_est_mv = {v_code0 * 1e3:.2f}")
 
-    # direct sweep
+    # direct sweep, run where mismatch is drawn
+    if log["sweep_skipped"]:
+        if log["levels"]:
+            raise MacroError("the log says the sweep was skipped but holds sweep levels")
+        print("macro post: no mismatch drawn, so the run has no direct sweep")
+        if log["cpu_s"] is not None:
+            print(f"cpu_s = {log['cpu_s']:.1f}")
+        return
     thresholds, again = sweep_thresholds(log["levels"])
     if any(threshold is None for threshold in thresholds):
         weakest = max(level["rail"] for level in log["levels"]) + 0.025

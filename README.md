@@ -37,29 +37,26 @@ so every cell then writes at the lowest safe word-line level with read stability
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it.
-`make bench BENCH=NAME CORNER=C` repeats a run. Only `signoff run` signs a figure off.
+Each figure names the run that made it and its view: the periphery and regulator are schematic, and
+the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
+`signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
 | row | figure | limit | result | corner | run | view |
 |---|---|---|---|---|---|---|
-| function_tt | macro.bit_errors | 0 | 0 | tt | `make macro` | schematic |
-| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.224 mW | tt | `make macro` | schematic |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 25.8 mV (no mismatch) | tt | `make macro` | schematic |
-| read_access | macro.t_read_ns | <= 3.5 ns at ss_cold | 1.70 ns (tt only) | tt | `make macro` | schematic |
-| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 232.4, 226.2, 203.7, 332.2, 127.9 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff sim signoff/moswlvm.toml rsnm --corner C --samples 30` | schematic |
-| array_leakage | leakage.i_array_ua | <= 1 uA | 0.351 uA | ff_hot | `make bench BENCH=leakage CORNER=ff_hot` | schematic |
-| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 70.6, 73.0, 79.8, 74.0, 68.3 deg | tt, ss_cold, ff_hot, sf_cold, fs_hot | `make bench BENCH=reg_loop CORNER=C` | schematic |
-| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 203, 342, 152, 173, 358 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | `make bench BENCH=reg_step CORNER=C` | schematic |
-| reg_startup | reg_start.t_start_ns | <= 1000 ns | 84, 353, 157, 135, 357 ns | tt, ss_cold, ff_hot, sf_cold, fs_hot | `make bench BENCH=reg_start CORNER=C` | schematic |
-| reg_level (project) | reg_step.level_error_mv | <= 15 mV | 2.5, 15.0, 31.6, 10.1, 22.3 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | `make bench BENCH=reg_step CORNER=C` | schematic |
+| function_tt | macro.bit_errors | 0 | 0 | tt | `make macro` | schematic periphery, extracted cell and precharge |
+| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.236 mW | tt | `make macro` | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 21.5 mV (no mismatch) | tt | `make macro` | same |
+| read_access | macro.t_read_ns | <= 3.5 ns at ss_cold | 1.98 ns at tt; 2.66 ns at the ss_passive_bcs crossing | tt | `make macro`, `make crossings` | same |
+| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 237.1, 230.4, 208.0, 336.8, 132.5 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` | extracted cell |
+| array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml` | extracted array |
+| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 61.1, 62.5, 85.7, 64.5, 61.8 deg | tt, ss_cold, ff_hot, sf_cold, fs_hot | `make bench BENCH=reg_loop CORNER=C` | schematic |
+| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 150.9, 234.7, 166.5, 133.6, 262.6 ns | same | `make bench BENCH=reg_step CORNER=C` | schematic |
+| reg_startup | reg_start.t_start_ns | <= 1000 ns | 178.2, 362.3, 28.3, 144.3, 312.4 ns | same | `make bench BENCH=reg_start CORNER=C` | schematic |
+| reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 74.2, 23.9, 12.2 mV | same | `make bench BENCH=reg_step CORNER=C` | schematic |
 | sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt | `signoff sim signoff/moswlvm.toml sa_offset --corner tt --samples 30` | schematic |
 
-At tt the search locks code 6 (VDD_WL of 751.3 mV before the pulse) and the direct sweep in the
-same run finds the weakest threshold at 725.5 mV, and no cell passes, fails and passes again.
-The macro run at tt takes 33 minutes of CPU on one thread for 720 clock cycles, against
-the 8 minutes and 600 cycles that were first budgeted. The whole .ci/run on a clean clone took 1731 s on 8 cores and ended
-SIGNOFF OPEN. The rows that are not met, and every part that is not built yet, are listed in
-signoff/pending with their reasons.
+The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
+their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.
 
 ## Ports
 

@@ -37,3 +37,26 @@ same mechanism as at ff_hot, only further: fast PMOS and slow rppd at 1.32 V put
 0.75 V, above the top of the five-transistor OTA's output range, and the loop gain falls to 15 dB.
 Every step still lies between 19 and 26.3 mV there, so the lock window is kept, and the case is listed
 in signoff/pending with the level row.
+
+## Macro
+
+Figures from `signoff sim crossings/crossings.toml macro --corner
+ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0` (schematic periphery, drawn cell
+and precharge extracted, no mismatch, with the macro bench's chgtol of 1e-15).
+
+| figure | limit | ss_cold_high | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
+|---|---|---|---|---|---|
+| macro.bit_errors | 0 | stopped at 5.67 us | 0 | 0 | 0 |
+| macro.code_locked | | 11 | 0 | 8 | 0 |
+| macro.wl_margin_mv | 10 to 55 mV | | 31.28 | 25.89 | 33.15 |
+| macro.t_read_ns | <= 3.5 ns | | 1.925 | 2.661 | 1.504 |
+| macro.split_min_mv | >= 50.3 mV | | 89.20 | 74.13 | 118.80 |
+| macro.interlock_margin_ps | >= 50 ps | | 299.7 | 467.8 | 210.9 |
+| macro.wl_rise_lowest_ns | <= 1 ns | | 0.155 | 0.395 | 0.105 |
+| macro.p_analog_mw | | | 0.218 | 0.208 | 0.298 |
+
+The ss_cold_high run locked code 11 (887.4 mV) and stopped with a too-small time step in a write of
+its direct sweep, the failure that doc/design_notes.md describes under the macro bench, so it gives no
+figure. Where the lock is code 0 the margin is set by the rule below the lowest code. It is 31 to 33 mV
+rather than 35 mV because the locked level is taken over the user test's writes and the code-0 level
+at the sweep's first write, which droop differently by about 3 mV.

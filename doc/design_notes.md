@@ -36,6 +36,10 @@ rows 0 to 14 (which never rise in this view) lose only their gate load.
 made idle clock cycles cost 4.3 s. The macro deck sets xtrtol=7 and a 1 ns maximum step, which
 brought an idle cycle to 1.6 s.
 
+**Bit lines above VDD at precharge release.** When pre_n rises, the bit lines and data lines couple
+up to 1.11 to 1.13 V at ss_cold (1.08 V), and written storage nodes reach about 1.10 V. It is gate
+coupling through the precharge and mux devices, and it decays within the cycle.
+
 **The macro view and the drawn array are two cells.** Once sram_array carries its layout, signoff
 replaces every sram_array in a deck with the extracted 16 x 16 array, which would have put 1584 more
 devices into the macro bench. scripts/gen_top.py therefore types out the top cell twice, as moswlvm
@@ -175,12 +179,15 @@ cut by 8, but the kit's OSDI devices evaluate at the last, diverged iterate inst
 from the accepted states, so every retry fails down to the smallest step. The reduced deck (the
 stopping column with its drawn mismatch values pinned and the controller replayed) follows the full
 run but never stops, so the stop needs the full deck's exact step history. The supply ramp was
-removed by starting from the operating point. A tighter chgtol (1e-15) shortened the steps across a
-flip from 178 to 134 ps and took the ss_cold 85 C seed-2 run past its stop, at 1.5 times the CPU
-time, but the new bench at ss_cold still stopped with it in a user-test write (no mismatch, 4.81 us)
-and in a sweep write (sample 1, 6.17 us), so it was not kept. chgtol of 1e-16 (79 ps steps) costs
-2.5 times the CPU time and reltol of 1e-4 (117 ps) 3 times. The rows whose runs still stop are listed
-in signoff/pending.
+removed by starting from the operating point. A tighter chgtol (1e-15) bounds the error of a step to
+about 1 % of a storage node's swing and shortens the steps across a flip from 178 to 134 ps. It took
+the ss_cold 85 C seed-2 run past its stop, and with reltol of 5e-4 as well it finished the fs_hot
+seed-2 run (5081 s) and ran tt seed 1 to 7.42 us without a stop, so the macro bench keeps it, at
+about 1.5 to 1.9 times the CPU time. It does not cure every run: the new bench at ss_cold still
+stopped in a user-test write without mismatch (4.81 us) and in a sweep write of sample 1 (6.17 us).
+chgtol of 1e-16 (79 ps steps) costs 2.6 times the CPU time and reltol of 1e-4 (117 ps) 3 times, and
+no option bounds the step only inside a flip. The rows whose runs still stop are listed in
+signoff/pending.
 
 **The first macro run was cut off at its 20-minute limit** in the sweep's third level. The bench's
 time limit is now 60 minutes, and the clock starts 100 ns before reset is released instead of at the
