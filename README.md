@@ -41,12 +41,30 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
+Macro figures are from `signoff run signoff/moswlvm.toml` inside the `.ci/run` of commit 10f2d36 on a
+clean clone, one figure a run in the order tt, ss_cold, ff_hot, sf_cold, fs_hot, two samples each
+(read access: -20 C twice, then 85 C twice). A dash marks a run that stopped with a too-small time
+step, gave no figure, or had not finished when this page was written. The periphery and regulator
+are schematic, and the cell and precharge are extracted.
+
+| row | figure | limit | result | corner (samples) | view |
+|---|---|---|---|---|---|
+| function_tt | macro.bit_errors | 0 | 0 | tt, no mismatch | extracted cell, schematic periphery |
+| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.248 mW | tt, no mismatch | same |
+| function | macro.bit_errors | 0 | -, 0, -, 0, -, 0, 0, -, -, - | 5 corners x 2 | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | -, 31.6, -, 26.6, -, 5.0, 32.5, -, -, - mV | 5 corners x 2 | same |
+| read_access | macro.t_read_ns | <= 3.5 ns | -, -, -, - ns | ss_cold at -20 and 85 C x 2 | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | -, 91, -, 101, -, 107, 99, -, -, - mV | 5 corners x 2 | same |
+| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | -, 295, -, 472, -, 212, 231, -, -, - ps | 5 corners x 2 | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | -, 0.18, -, 0.20, -, 0.11, 0.10, -, -, - ns | 5 corners x 2 | same |
+
+The 5.0 mV at ff_hot sample 2 is the floor of a scan that never found a failing level, because the
+regulator hardly follows VREF there (doc/design_notes.md, Macro bench), and is not a threshold.
+
+The other rows, from the runs named beside them:
+
 | row | figure | limit | result | corner | run | view |
 |---|---|---|---|---|---|---|
-| function_tt | macro.bit_errors | 0 | 0 | tt | `make macro` | schematic periphery, extracted cell and precharge |
-| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.236 mW | tt | `make macro` | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 21.5 mV (no mismatch) | tt | `make macro` | same |
-| read_access | macro.t_read_ns | <= 3.5 ns at ss_cold | 1.98 ns at tt; 2.66 ns at the ss_passive_bcs crossing | tt | `make macro`, `make crossings` | same |
 | rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 237.1, 230.4, 208.0, 336.8, 132.5 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` | extracted cell |
 | array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml` | extracted array |
 | reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 61.1, 62.5, 85.7, 64.5, 61.8 deg | tt, ss_cold, ff_hot, sf_cold, fs_hot | `make bench BENCH=reg_loop CORNER=C` | schematic |
@@ -54,6 +72,12 @@ the bit cell, precharge and array are drawn and extracted wherever a bench holds
 | reg_startup | reg_start.t_start_ns | <= 1000 ns | 178.2, 362.3, 28.3, 144.3, 312.4 ns | same | `make bench BENCH=reg_start CORNER=C` | schematic |
 | reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 74.2, 23.9, 12.2 mV | same | `make bench BENCH=reg_step CORNER=C` | schematic |
 | sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt | `signoff sim signoff/moswlvm.toml sa_offset --corner tt --samples 30` | schematic |
+
+A macro run with mismatch took 34 to 44 CPU minutes in that CI (2052 to 2664 s, ngspice's own
+count), and the run without mismatch, which ends after the user test, 24 minutes, against the 10
+minutes budgeted. That `.ci/run` started at 05:36 on 8 cores, its 109 tests passed, and its macro runs
+had taken more than 60 minutes when this page was written, so its wall time is not recorded here. The
+first cut's clean-clone `.ci/run` took 1731 s.
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
 their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.

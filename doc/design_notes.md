@@ -189,6 +189,21 @@ chgtol of 1e-16 (79 ps steps) costs 2.6 times the CPU time and reltol of 1e-4 (1
 no option bounds the step only inside a flip. The rows whose runs still stop are listed in
 signoff/pending.
 
+**The sweep cannot move the rail at ff_hot.** In the ff_hot sample-2 run of CI the search locked code
+3 (740.4 mV), and twelve sweep levels stepped VREF down by 11 mV while the rail fell only 4.7 mV, to
+735.4 mV, where every cell still passed. The OTA's output sits at the top of its range there (the
+level error of the regulator notes), so the loop barely follows VREF, and the scan ran out of levels
+before any cell failed. The post script then takes the lowest level as the weakest threshold and
+prints a margin of 5.0 mV, which is the scan's floor and not a measured threshold. It is open with
+the level error, and the post script should report such a scan as unbounded.
+
+**The run without mismatch stopped in its sweep.** With chgtol of 1e-15 the tt run without mismatch
+passed the write that had stopped it at 2.04 us, finished its search and user test, and then stopped
+at 6.03 us in the sweep level where its sixteen identical cells all sat at their threshold together
+(a copy of the deck that signoff makes for function_tt, run directly with ngspice). No row judges the margin
+of a run without mismatch, so the bench now reads one device's drawn threshold shift after the user
+test and ends such a run there. function_tt and analog_power come from that run.
+
 **The first macro run was cut off at its 20-minute limit** in the sweep's third level. The bench's
 time limit is now 60 minutes, and the clock starts 100 ns before reset is released instead of at the
 end of the supply ramp, which saves about 90 idle cycles.
