@@ -166,7 +166,8 @@ maximum step (0.9 s an idle cycle), trapezoidal integration and the bypass optio
 through failed gmin stepping, and gminsteps=0 goes straight to source stepping in 9.5 s. The user
 test is now one pass of P and ~P over both words, and the sweep scans only inside the search's
 bracket. N_SETTLE cannot shrink, because the slowest settling to 0.5 mV is 469.6 ns (fs_hot). A run
-at tt takes about 16 CPU minutes against the 10 budgeted, and the budget stays open.
+at tt took 16 CPU minutes before chgtol was tightened (below), and with it a run with mismatch takes
+34 to 44 CPU minutes in CI, so the budget stays open.
 
 **Mismatch runs stop in writes.** A cut of the ss_cold 85 C seed-2 run of the first cut (stop at
 3.04 us in a trial write) showed the mechanism. The weakest cell of the write was half way through
