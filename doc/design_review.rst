@@ -84,13 +84,13 @@ name their run in the README's table of results.
        line and its wire estimate. The macro bench prints the smallest data-line split at SAE over
        every read, and at the lowest code that the run reads.
      - The project row sense_split (``macro.split_min_mv`` at least 6 sigma of the sense offset plus
-       20 mV, 50.3 mV) at every corner with mismatch: 91 to 107 mV in every run that finished (tt, ss_cold, ff_hot, sf_cold), the runs that stopped give none, so the row is pending.
+       20 mV, 50.3 mV) at every corner with mismatch: 88 to 107 mV in every run that finished, the runs that stopped give none, so the row is pending.
    * - DR10
      - The word-line PMOS was five times too weak for its stated rise at 0.6 V.
      - serious
      - 6 um in four fingers, four times the first cut.
      - The project row wl_rise (``macro.wl_rise_lowest_ns``, 10 to 90 % at the lowest code that the
-       run pulses, at most 1 ns) at every corner, and read_access: 0.10 to 0.20 ns in every run that finished; read access 1.88 ns at tt without mismatch and 2.68 ns at ss_cold sample 2.
+       run pulses, at most 1 ns) at every corner, and read_access: 0.10 to 0.32 ns in every run that finished; read access 1.88 ns at tt without mismatch, 2.68 ns at ss_cold -20 C and 2.73 ns at 85 C.
    * - DR11
      - The headroom corner is fs_hot code 15, and the bias followed VDD.
      - serious
@@ -105,7 +105,7 @@ name their run in the README's table of results.
      - The sweep keeps the loop closed at the locked code, steps the bench's VREF, repeats the
        trial's writes and reads and judges on the storage nodes. Note that the regulator's currents
        now scale with VREF by the few percent that the sweep steps it.
-     - cal_margin at every corner with mismatch: 26.6 to 32.5 mV where the scan found the threshold; at ff_hot sample 2 the rail hardly follows VREF and the scan ends at its floor (5.0 mV), so the row is pending with the level error.
+     - cal_margin at every corner with mismatch: 24.5 to 36.3 mV where the scan found the threshold; at ff_hot sample 2 the rail hardly follows VREF and the scan ends at its floor (5.0 mV), so the row is pending with the level error.
    * - DR13
      - WLEN and WE_P were not interlocked with column select and data at ff_hot.
      - serious

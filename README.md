@@ -51,12 +51,12 @@ are schematic, and the cell and precharge are extracted.
 |---|---|---|---|---|---|
 | function_tt | macro.bit_errors | 0 | 0 | tt, no mismatch | extracted cell, schematic periphery |
 | analog_power | macro.p_analog_mw | <= 0.6 mW | 0.248 mW | tt, no mismatch | same |
-| function | macro.bit_errors | 0 | -, 0, -, 0, -, 0, 0, -, -, - | 5 corners x 2 | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | -, 31.6, -, 26.6, -, 5.0, 32.5, -, -, - mV | 5 corners x 2 | same |
-| read_access | macro.t_read_ns | <= 3.5 ns | -, -, -, - ns | ss_cold at -20 and 85 C x 2 | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | -, 91, -, 101, -, 107, 99, -, -, - mV | 5 corners x 2 | same |
-| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | -, 295, -, 472, -, 212, 231, -, -, - ps | 5 corners x 2 | same |
-| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | -, 0.18, -, 0.20, -, 0.11, 0.10, -, -, - ns | 5 corners x 2 | same |
+| function | macro.bit_errors | 0 | -, 0, -, 0, -, 0, 0, -, 0, 0 | 5 corners x 2 | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | -, 31.6, -, 26.6, -, 5.0, 32.5, -, 36.3, 24.5 mV | 5 corners x 2 | same |
+| read_access | macro.t_read_ns | <= 3.5 ns | -, 2.68, 2.73, - ns | ss_cold at -20 and 85 C x 2 | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | -, 91, -, 101, -, 107, 99, -, 89, 88 mV | 5 corners x 2 | same |
+| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | -, 295, -, 472, -, 212, 231, -, 379, 378 ps | 5 corners x 2 | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | -, 0.18, -, 0.20, -, 0.11, 0.10, -, 0.27, 0.32 ns | 5 corners x 2 | same |
 
 The 5.0 mV at ff_hot sample 2 is the floor of a scan that never found a failing level, because the
 regulator hardly follows VREF there (doc/design_notes.md, Macro bench), and is not a threshold.
