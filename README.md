@@ -75,9 +75,11 @@ The other rows, from the runs named beside them:
 
 A macro run with mismatch took 34 to 44 CPU minutes in that CI (2052 to 2664 s, ngspice's own
 count), and the run without mismatch, which ends after the user test, 24 minutes, against the 10
-minutes budgeted. That `.ci/run` started at 05:36 on 8 cores, its 109 tests passed, and its macro runs
-had taken more than 60 minutes when this page was written, so its wall time is not recorded here. The
-first cut's clean-clone `.ci/run` took 1731 s.
+minutes budgeted. That `.ci/run` on a clean clone took 5543 s on 8 cores and
+exited 0: 109 tests passed, signoff/moswlvm.toml ended SIGNOFF OPEN (everything that failed is in
+signoff/pending), and signoff/sram_array.toml and signoff/sram_cell.toml ended SIGNOFF PASS. The
+ff_hot sample-1 run reached the bench's 90-minute limit, and ss_cold sample 2 at 85 C stopped at
+6.91 us in a sweep write.
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
 their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.
