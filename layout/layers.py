@@ -1,4 +1,6 @@
 # SG13G2 layer numbers
+import pathlib
+
 import klayout.db as db
 
 ACTIV = (1, 0)
@@ -56,3 +58,13 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
     return layout
+
+
+def write_cell(draw, name):
+    """Draw one cell into a new layout and write build/gds/NAME.gds."""
+    path = pathlib.Path(__file__).resolve().parent.parent / "build" / "gds" / f"{name}.gds"
+    layout = new_layout()
+    draw(layout)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    print(f"wrote {path}")

@@ -3,7 +3,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, Canvas, new_layout
+from layers import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, Canvas, write_cell
 from sram_cell import BL_X, CONTACT, HALF, PAD, TAP, contact_stack, mirrored
 
 # the cell hangs below the array's first row, its top edge being that row's bit-line edge
@@ -62,14 +62,5 @@ def draw(layout, name="precharge", ports=True):
     return cell
 
 
-def main(path):
-    layout = new_layout()
-    draw(layout)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    root = pathlib.Path(__file__).resolve().parent.parent
-    main(root / "build" / "gds" / "precharge.gds")
+    write_cell(draw, "precharge")

@@ -7,7 +7,7 @@ import klayout.db as db
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import precharge
 import sram_cell
-from layers import METAL1, METAL2, METAL3, VIA1, VIA2, Canvas, new_layout
+from layers import METAL1, METAL2, METAL3, VIA1, VIA2, Canvas, write_cell
 
 ROWS = 16
 COLUMNS = 16
@@ -76,14 +76,5 @@ def draw(layout):
     return top
 
 
-def main(path):
-    layout = new_layout()
-    draw(layout)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    root = pathlib.Path(__file__).resolve().parent.parent
-    main(root / "build" / "gds" / "sram_array.gds")
+    write_cell(draw, "sram_array")

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from layers import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2,
-                    Canvas, new_layout)
+                    Canvas, write_cell)
 
 # pitch, set by the inverter row and the cross-coupling band
 WIDTH = 2.74
@@ -120,14 +120,5 @@ def draw(layout, name="sram_cell", ports=True):
     return cell
 
 
-def main(path):
-    layout = new_layout()
-    draw(layout)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    print(f"wrote {path}")
-
-
 if __name__ == "__main__":
-    root = pathlib.Path(__file__).resolve().parent.parent
-    main(root / "build" / "gds" / "sram_cell.gds")
+    write_cell(draw, "sram_cell")
