@@ -7,7 +7,10 @@ moswlvm macro bench: power-up search, checkerboard through the user port, direct
 * controller, built from rtl/ by make
 .model wlvm_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wlvm_cosim.vvp"] delay=0.4n
 
-.option method=gear xtrtol=7 itl4=100 rshunt=1e12 gminsteps=0 chgtol=1e-15
+* Step control: gear, and the default charge tolerance. A storage node holds about 1 fC, below
+* what chgtol lets the charge error control see, so the step guard below bounds the step while the
+* word line is high instead (doc/design_notes.md, Macro bench).
+.option method=gear xtrtol=7 itl4=100 rshunt=1e12 gminsteps=0 chgtol=1e-14
 
 * supplies, up from the start
 * The run starts from the operating point with VDD in range, so RST_N is released after two
@@ -93,6 +96,16 @@ cvddwl vdd_wl 0 1f
 xdut vdd 0 vref clk rst_n addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2 din1 din0 we en
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done cal_err code3 code2 code1 code0 ext_wl vdd_wl
 + scope_lo3 scope_lo2 scope_lo1 scope_lo0 scope_hi3 scope_hi2 scope_hi1 scope_hi0 moswlvm_crit
+
+* step guard, part of the bench and not of the macro
+* While the accessed word line is above 0.3 V, an XSPICE oscillator that senses it (an input
+* without load) toggles a 1 kOhm dummy load every 100 ps. Each edge is a breakpoint, so no step
+* across a cell's 25 ps flip is longer than about 50 ps. At 1 MHz below 0.3 V it adds no point.
+aguard xdut.wl15 guardd guardosc
+.model guardosc d_osc cntl_array=[-1 0.3 0.31 2] freq_array=[1e6 1e6 5e9 5e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+aguarddac [guardd] [guard] guarddac
+.model guarddac dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+rguard guard 0 1k
 
 * power-up state: row 15 holds the inverse checkerboard, column 15 above it holds 1
 .ic v(xdut.xarray.xc15_0.q)=0 v(xdut.xarray.xc15_0.qb)={vdd}

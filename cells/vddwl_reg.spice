@@ -6,7 +6,7 @@
 .param loopbreak=0
 
 * ext_wl complement
-xextn ext_n ext_wl vss vss sg13_lv_nmos w=0.30u l=0.13u               ; drives three small gates
+xextn ext_n ext_wl vss vss sg13_lv_nmos w=0.30u l=0.13u               ; drives three small gates and the OTA footer
 xextp ext_n ext_wl vdd vdd sg13_lv_pmos w=0.60u l=0.13u               ; twice the NMOS for a symmetric edge
 
 * start current for the converter amplifier
@@ -17,7 +17,7 @@ xrstart pstart rbottom vss rppd w=0.5u l=300u                         ; a few uA
 xstartoff rbottom ext_n vss vss sg13_lv_nmos w=1u l=0.13u             ; opens the branch with ext_wl, drops a few mV
 
 * converter, 0.30 V of VREF over 60 kOhm
-xconvert vgset vref vset pstart vdd vss ota5t
+xconvert vgset vref vset pstart vss vdd vss ota5t
 xnset pbias vgset vset vss sg13_lv_nmos w=10u l=1u                    ; follower into the resistor, wide so its gate stays in the amplifier range
 xrset vset vss vss rppd w=0.5u l=116.5u                               ; 60 kOhm, 5 uA that sets every regulator current
 xcset vgset vss cap_cmim w=25.78u l=25.78u                            ; 1 pF, dominant pole of the converter loop
@@ -32,12 +32,18 @@ xnclamp nbias ext_wl vss vss sg13_lv_nmos w=0.30u l=0.13u             ; holds th
 
 * error amplifier and ladder
 .if (loopbreak == 1)
-xota pgate gate vref pbias vdd vss ota5t
-xotacopy pcopy fb vref pbias vdd vss ota5t
+xota pgate gate vref pbias foot vdd vss ota5t
+xotacopy pcopy fb vref pbias foot vdd vss ota5t
 .else
-xota pgate fb vref pbias vdd vss ota5t
+xota pgate fb vref pbias foot vdd vss ota5t
 .endif
 xladder vddwl fb code3 code2 code1 code0 vdd vss wl_ladder
+
+* OTA footer
+* With ext_wl the pass-off pull-up holds the OTA output at VDD, which would feed the output PMOS
+* backwards into the input pair and the NMOS mirror (34 uA at tt). Opening the mirror's common
+* source stops that path.
+xfoot foot ext_n vss vss sg13_lv_nmos w=8u l=0.13u                    ; under 1 mV at the 10 uA tail, so the load keeps its saturation margin
 
 * pass device
 xpass vddwl pgate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2               ; gate 0.23 V at fs_hot code 15 and 0.72 V at ff_hot code 0

@@ -119,6 +119,20 @@ def test_sweep_order_of_levels_does_not_matter():
     assert again == 1
 
 
+def test_weakest_threshold_needs_a_failing_level():
+    print("a scan in which no cell failed has no threshold, except at code 0 alone")
+    passing = [level(0.740, []), level(0.7375, []), level(0.735, [])]
+    assert post.weakest_threshold(passing, post.sweep_thresholds(passing)[0], at_code0=False) is None
+    with pytest.raises(post.MacroError):
+        post.weakest_threshold([], [], at_code0=False)
+    code0 = [level(0.601, [])]
+    assert post.weakest_threshold(code0, post.sweep_thresholds(code0)[0], at_code0=True) == pytest.approx(0.601)
+    found = [level(0.740, []), level(0.7375, [4])]
+    assert post.weakest_threshold(found, post.sweep_thresholds(found)[0], at_code0=False) == pytest.approx(0.740)
+    top = [level(0.740, [2]), level(0.7375, [2])]
+    assert post.weakest_threshold(top, post.sweep_thresholds(top)[0], at_code0=False) == pytest.approx(0.765)
+
+
 def test_margin_rule_below_code0():
     print("margin over the weakest threshold, and the rule below code 0")
     assert post.margin(0.750, 0.715, 0.600) == pytest.approx(0.035)

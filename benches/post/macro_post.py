@@ -188,6 +188,21 @@ def sweep_thresholds(levels):
     return thresholds, again
 
 
+def weakest_threshold(levels, thresholds, at_code0):
+    """The weakest cell's threshold, or None where the scan never bracketed it.
+
+    A cell that failed at the top of the scan counts one code step above it. A scan in which no
+    cell failed at any level has found no threshold, unless it was the code-0 level alone, which
+    the locked row's rule below code 0 then judges."""
+    if not levels:
+        raise MacroError("the sweep judged no level")
+    if not any(sum(level["fails"]) for level in levels) and not at_code0:
+        return None
+    if any(threshold is None for threshold in thresholds):
+        return max(level["rail"] for level in levels) + 0.025
+    return max(thresholds)
+
+
 def margin(v_lock, weakest, v_code0, below_code0=False):
     """Margin of the locked level over the weakest threshold, by the locked row's rule below code 0.
 
@@ -346,22 +361,25 @@ def main(folder):
             print(f"cpu_s = {log['cpu_s']:.1f}")
         return
     thresholds, again = sweep_thresholds(log["levels"])
-    if any(threshold is None for threshold in thresholds):
-        weakest = max(level["rail"] for level in log["levels"]) + 0.025
-        print("a cell failed at the top of the sweep")
-    else:
-        weakest = max(thresholds)
-    print(f"thr_weakest_mv = {weakest * 1e3:.2f}")
+    weakest = weakest_threshold(log["levels"], thresholds, log["code0_level"] is not None)
     print(f"cells_pass_fail_pass = {again}")
     print(f"sweep_levels = {len(log['levels'])}")
+    if log["cpu_s"] is not None:
+        print(f"cpu_s = {log['cpu_s']:.1f}")
+    if weakest is None:
+        lowest = min(level["rail"] for level in log["levels"])
+        print(f"macro post: no cell failed down to {lowest * 1e3:.2f} mV, so the sweep did not reach "
+              "the weakest threshold and the run gives no wl_margin_mv")
+        return
+    if any(threshold is None for threshold in thresholds):
+        print("a cell failed at the top of the sweep")
+    print(f"thr_weakest_mv = {weakest * 1e3:.2f}")
     below = False
     if log["code0_level"] is not None:
         v_code0 = log["code0_level"]
         below = passes_at(log["levels"], v_code0)
         print(f"v_code0_sweep_mv = {v_code0 * 1e3:.2f}, every cell passes there: {below}")
     print(f"wl_margin_mv = {margin(v_lock, weakest, v_code0, below) * 1e3:.2f}")
-    if log["cpu_s"] is not None:
-        print(f"cpu_s = {log['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

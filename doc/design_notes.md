@@ -118,9 +118,15 @@ reaches about VDD less 0.6 V, or a second gain stage, would close it, and both c
 topology. Because the bias no longer follows VDD, the ff_hot error grew from 31.6 mV: the old bleed
 rose with VDD and pulled the pass gate down at 1.32 V.
 
-**EXT_WL still draws 34 uA.** The pass-off PMOS pulls the pass gate up, and current then flows back
-through the OTA's output PMOS, the input PMOS on the tap side and the NMOS diode. A footer on the
-OTA's NMOS sources, driven by ext_n, would cut it. It changes the ota5t port list and is open.
+**EXT_WL left 34 uA flowing.** The pass-off PMOS pulls the pass gate up, and current then flows back
+through the OTA's output PMOS, the input PMOS on the tap side and the NMOS diode. ota5t now brings its NMOS
+mirror's common source out as a port (foot). The converter ties it to VSS, and the regulator's
+error amplifier reaches VSS through an 8 um footer NMOS driven by ext_n, which drops under 1 mV at
+the 10 uA tail. The new bench reg_ext (EXT_WL high, VDD_WL from its pin at 0.8 V through 100 Ohm)
+prints the regulator's VDD current: 0.32 uA at ff_hot (`signoff sim signoff/moswlvm.toml reg_ext
+--corner ff_hot`, schematic), against the project row reg_ext_current of 1 uA. With the footer,
+reg_step at fs_hot gives the same settling (262.3 ns) and load margin at code 15 (14.8 mV), and
+reg_loop at ff_hot the same phase margin (85.7 degrees at code 0).
 
 ## Word-line driver and replica
 
@@ -189,6 +195,26 @@ stopped in a user-test write without mismatch (4.81 us) and in a sweep write of 
 chgtol of 1e-16 (79 ps steps) costs 2.6 times the CPU time and reltol of 1e-4 (117 ps) 3 times, and
 no option bounds the step only inside a flip. The rows whose runs still stop are listed in
 signoff/pending.
+
+**A step guard in place of the tight charge tolerance.** The steps that stopped runs lay inside
+word-line pulses, where a cell flips in about 25 ps. The macro bench now holds an XSPICE oscillator
+that senses the accessed word line (an input without load) and, while it is above 0.3 V, toggles a
+1 kOhm dummy load every 100 ps through a dac_bridge. Every edge is a breakpoint, so no step inside a
+pulse is longer than about 50 ps, and at 1 MHz below 0.3 V it adds nothing to idle cycles. chgtol
+went back to 1e-14. The six decks that had stopped or timed out ran through (tt sample 1, ss_cold
+sample 1, sf_cold sample 2, ss_cold 85 C sample 2; ff_hot sample 1 past 5 us), at 24 to 28 CPU
+minutes a run with mismatch, about 8 % more than without the guard and 40 % less than chgtol of
+1e-15 with it (42.5 minutes for tt sample 1). With the regulator's footer added (Regulator), the 13
+macro runs that the locked rows need (`signoff sim signoff/moswlvm.toml macro --corner C` at each
+corner, schematic periphery, extracted cell and precharge, 13 runs at once on 8 cores) all finished
+without a stop: 0 bit errors in all ten runs with mismatch, read access 2.66 to 2.74 ns at ss_cold
+(-20 and 85 C), split at SAE 50.8 to 112.2 mV, interlock 213 to 509 ps and word-line rise 0.11 to
+0.28 ns. Their CPU times under that load were 2087 to 4667 s with mismatch and 1630 s without.
+
+**A scan that finds no threshold prints no margin.** The post script printed the floor of a scan in
+which no cell failed as a margin. It now prints no wl_margin_mv for such a run and says why, so
+cal_margin fails there (tests/test_macro_post.py, test_weakest_threshold_needs_a_failing_level). In
+the runs above this is both ff_hot samples, where no cell failed down to 730.5 and 782.3 mV.
 
 **The sweep cannot move the rail at ff_hot.** In the ff_hot sample-2 run of CI the search locked code
 3 (740.4 mV), and twelve sweep levels stepped VREF down by 11 mV while the rail fell only 4.7 mV, to
