@@ -41,25 +41,25 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from `signoff run signoff/moswlvm.toml` inside the `.ci/run` of commit 10f2d36 on a
-clean clone, one figure a run in the order tt, ss_cold, ff_hot, sf_cold, fs_hot, two samples each
-(read access: -20 C twice, then 85 C twice). A dash marks a run that stopped with a too-small time
-step, gave no figure, or had not finished when this page was written. The periphery and regulator
-are schematic, and the cell and precharge are extracted.
+Macro figures are from `signoff sim signoff/moswlvm.toml macro --corner C` at each corner on commit
+bc7cc41 (the 13 runs that the locked rows need, run at once on 8 cores), one figure a run in the
+order tt, ss_cold, ff_hot, sf_cold, fs_hot, two samples each (read access: -20 C twice, then 85 C
+twice). The periphery and regulator are schematic, and the cell and precharge are extracted. Every
+run finished. A dash marks a run that gave no figure.
 
 | row | figure | limit | result | corner (samples) | view |
 |---|---|---|---|---|---|
 | function_tt | macro.bit_errors | 0 | 0 | tt, no mismatch | extracted cell, schematic periphery |
 | analog_power | macro.p_analog_mw | <= 0.6 mW | 0.248 mW | tt, no mismatch | same |
-| function | macro.bit_errors | 0 | -, 0, -, 0, -, 0, 0, -, 0, 0 | 5 corners x 2 | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | -, 31.6, -, 26.6, -, 5.0, 32.5, -, 36.3, 24.5 mV | 5 corners x 2 | same |
-| read_access | macro.t_read_ns | <= 3.5 ns | -, 2.68, 2.73, - ns | ss_cold at -20 and 85 C x 2 | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | -, 91, -, 101, -, 107, 99, -, 89, 88 mV | 5 corners x 2 | same |
-| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | -, 295, -, 472, -, 212, 231, -, 379, 378 ps | 5 corners x 2 | same |
-| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | -, 0.18, -, 0.20, -, 0.11, 0.10, -, 0.27, 0.32 ns | 5 corners x 2 | same |
+| function | macro.bit_errors | 0 | 0 in all ten runs | 5 corners x 2 | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 43.4, 28.8, 38.4, 21.5, -, -, 30.3, 41.2, 38.8, 24.0 mV | 5 corners x 2 | same |
+| read_access | macro.t_read_ns | <= 3.5 ns | 2.71, 2.66, 2.74, 2.66 ns | ss_cold at -20 and 85 C x 2 | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 80.2, 87.9, 90.0, 50.8, 112.2, 92.0, 95.1, 60.2, 90.4, 53.2 mV | 5 corners x 2 | same |
+| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 311, 297, 507, 491, 218, 213, 238, 233, 408, 383 ps | 5 corners x 2 | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.19, 0.14, 0.21, 0.21, 0.13, 0.11, 0.11, 0.11, 0.27, 0.28 ns | 5 corners x 2 | same |
 
-The 5.0 mV at ff_hot sample 2 is the floor of a scan that never found a failing level, because the
-regulator hardly follows VREF there (doc/design_notes.md, Macro bench), and is not a threshold.
+At ff_hot the regulator hardly follows the sweep's VREF steps, no cell failed in either sample, and
+the post script prints no margin there (signoff/pending, cal_margin and reg_level).
 
 The other rows, from the runs named beside them:
 
@@ -73,13 +73,13 @@ The other rows, from the runs named beside them:
 | reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 74.2, 23.9, 12.2 mV | same | `make bench BENCH=reg_step CORNER=C` | schematic |
 | sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt | `signoff sim signoff/moswlvm.toml sa_offset --corner tt --samples 30` | schematic |
 
-A macro run with mismatch took 34 to 44 CPU minutes in that CI (2052 to 2664 s, ngspice's own
-count), and the run without mismatch, which ends after the user test, 24 minutes, against the 10
-minutes budgeted. That `.ci/run` on a clean clone took 5543 s on 8 cores and
-exited 0: 109 tests passed, signoff/moswlvm.toml ended SIGNOFF OPEN (everything that failed is in
-signoff/pending), and signoff/sram_array.toml and signoff/sram_cell.toml ended SIGNOFF PASS. The
-ff_hot sample-1 run reached the bench's 90-minute limit, and ss_cold sample 2 at 85 C stopped at
-6.91 us in a sweep write.
+In those runs a macro run with mismatch took 2087 to 4667 s of CPU (ngspice's own count, under the
+load of 13 runs on 8 cores) and the run without mismatch 1630 s, against the 10 minutes budgeted
+(signoff/pending, macro_budget). The last whole `.ci/run` on a clean clone that finished is that of
+commit 10f2d36 (5543 s on 8 cores, exit 0, moswlvm SIGNOFF OPEN, sram_array and sram_cell SIGNOFF
+PASS). A `.ci/run` of bc7cc41 on a clean clone was started and had not finished when this page was
+written. reg_ext_current (project row, EXT_WL high): 0.012, 0.0005, 0.32, 0.006 and 0.126 uA at tt,
+ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/moswlvm.toml reg_ext --corner C`, schematic).
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
 their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.
