@@ -73,12 +73,13 @@ The other rows, from the runs named beside them:
 | reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 74.2, 23.9, 12.2 mV | same | `make bench BENCH=reg_step CORNER=C` | schematic |
 | sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt | `signoff sim signoff/moswlvm.toml sa_offset --corner tt --samples 30` | schematic |
 
-In those runs a macro run with mismatch took 2087 to 4667 s of CPU (ngspice's own count, under the
-load of 13 runs on 8 cores) and the run without mismatch 1630 s, against the 10 minutes budgeted
-(signoff/pending, macro_budget). The last whole `.ci/run` on a clean clone that finished is that of
-commit 10f2d36 (5543 s on 8 cores, exit 0, moswlvm SIGNOFF OPEN, sram_array and sram_cell SIGNOFF
-PASS). A `.ci/run` of bc7cc41 on a clean clone was started and had not finished when this page was
-written. reg_ext_current (project row, EXT_WL high): 0.012, 0.0005, 0.32, 0.006 and 0.126 uA at tt,
+The `.ci/run` of bc7cc41 on a clean clone (its code is that of this page) exited 0 in 5361 s on 8
+cores (89 minutes wall, 492 CPU minutes): 110 tests passed, signoff/moswlvm.toml ended SIGNOFF OPEN
+(13 of 21 spec items passed, everything that failed is in signoff/pending, the planted fault
+caught), and signoff/sram_array.toml and signoff/sram_cell.toml ended SIGNOFF PASS. Its macro runs
+gave the same figures as the table above, with no stop. A macro run with mismatch took 1245 to 3955 s
+of CPU there (ngspice's own count) and the run without mismatch 902 s, against the 10 minutes
+budgeted (signoff/pending, macro_budget). reg_ext_current (project row, EXT_WL high): 0.012, 0.0005, 0.32, 0.006 and 0.126 uA at tt,
 ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/moswlvm.toml reg_ext --corner C`, schematic).
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
