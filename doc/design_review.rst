@@ -57,14 +57,15 @@ name their run in the README's table of results.
      - The read-access budget was closed at -20 C only.
      - serious
      - Transistor path budgeted at 2.1 ns at ss_cold, replica bit line on VDD_WL for SAE.
-     - read_access at ss_cold at -20 C and 85 C: 2.68 ns at ss_cold -20 C (sample 2 of function);
-       the runs of the row itself share the stop of ss_cold sample 1: pending.
+     - read_access at ss_cold at -20 C and 85 C: 2.71 and 2.66 ns at -20 C, 2.74 and 2.66 ns at
+       85 C (clean-clone CI of bc7cc41): met.
    * - DR6
      - The CI budget did not add up.
      - serious
      - Two samples for the macro rows and a time budget a run.
-     - Every macro run prints its CPU time: 24 to 44 CPU minutes, over budget and pending (DR15).
-       The first cut's CI on a clean clone took 1731 s on 8 cores.
+     - Every macro run prints its CPU time: 1245 to 3955 s with mismatch and 902 s without in the
+       clean-clone CI of bc7cc41 (5361 s on 8 cores, 492 CPU minutes), over budget and pending
+       (DR15). The first cut's CI on a clean clone took 1731 s on 8 cores.
    * - DR7
      - Finite OTA gain leaves a level error that moves with corner, so a threshold near code 0 is
        judged against the wrong level.
@@ -84,13 +85,15 @@ name their run in the README's table of results.
        line and its wire estimate. The macro bench prints the smallest data-line split at SAE over
        every read, and at the lowest code that the run reads.
      - The project row sense_split (``macro.split_min_mv`` at least 6 sigma of the sense offset plus
-       20 mV, 50.3 mV) at every corner with mismatch: 88 to 107 mV in every run that finished, the runs that stopped give none, so the row is pending.
+       20 mV, 50.3 mV) at every corner with mismatch: 50.8 to 112.2 mV in the clean-clone CI of
+       bc7cc41: met.
    * - DR10
      - The word-line PMOS was five times too weak for its stated rise at 0.6 V.
      - serious
      - 6 um in four fingers, four times the first cut.
      - The project row wl_rise (``macro.wl_rise_lowest_ns``, 10 to 90 % at the lowest code that the
-       run pulses, at most 1 ns) at every corner, and read_access: 0.10 to 0.32 ns in every run that finished; read access 1.88 ns at tt without mismatch, 2.68 ns at ss_cold -20 C and 2.73 ns at 85 C.
+       run pulses, at most 1 ns) at every corner, and read_access: 0.11 to 0.28 ns, read access 1.92 ns
+       at tt without mismatch and 2.66 to 2.74 ns at ss_cold (clean-clone CI of bc7cc41): met.
    * - DR11
      - The headroom corner is fs_hot code 15, and the bias followed VDD.
      - serious
@@ -105,14 +108,17 @@ name their run in the README's table of results.
      - The sweep keeps the loop closed at the locked code, steps the bench's VREF, repeats the
        trial's writes and reads and judges on the storage nodes. Note that the regulator's currents
        now scale with VREF by the few percent that the sweep steps it.
-     - cal_margin at every corner with mismatch: 24.5 to 36.3 mV where the scan found the threshold; at ff_hot sample 2 the rail hardly follows VREF and the scan ends at its floor (5.0 mV), so the row is pending with the level error.
+     - cal_margin at every corner with mismatch: 21.5 to 43.4 mV in eight runs of the clean-clone
+       CI of bc7cc41; at ff_hot the rail hardly follows VREF, no cell fails in either sample and the
+       post script prints no margin, so the row is pending with the level error.
    * - DR13
      - WLEN and WE_P were not interlocked with column select and data at ff_hot.
      - serious
      - The controller's tog output leaves with row, column and data through the same bridge and
        buffer, and the timing block starts an access when tog differs from its latched copy.
      - The project row input_interlock (``macro.interlock_margin_ps``, enable after the last of
-       column select and data, at least 50 ps) at every corner: 212 to 472 ps in every run that finished, 211 ps at the ff_passive_wcs crossing. The row address is held in
+       column select and data, at least 50 ps) at every corner: 213 to 509 ps in the clean-clone CI of
+       bc7cc41, 211 ps at the ff_passive_wcs crossing. The row address is held in
        the macro bench, so its path is covered by its gate count (three gates after the buffer
        against six on the enable), not by a run.
    * - DR14
@@ -128,7 +134,8 @@ name their run in the README's table of results.
      - An idle cycle no longer toggles the timing block, the operating point skips gmin stepping,
        the user test is one pass of P and ~P, and the sweep scans only inside the search's bracket.
        N_SETTLE stays at 60 cycles, because the slowest settling to 0.5 mV is 469.6 ns (fs_hot).
-     - The CPU time that every macro run prints: 34 to 44 CPU minutes a run with mismatch, 24 minutes without. Pending.
+     - The CPU time that every macro run prints: 1245 to 3955 s a run with mismatch and 902 s
+       without in the clean-clone CI of bc7cc41. Pending (macro_budget).
    * - DR16
      - Loop gain of 40 dB and steps of 25 +- 1 mV are out of reach for a 5T OTA.
      - serious
@@ -145,7 +152,10 @@ name their run in the README's table of results.
        regenerative time constant is about 25 ps, which the charge error control does not see
        (chgtol is 20 times a storage node's charge), a Newton attempt that diverges, and retries
        that start from the diverged iterate because the kit's OSDI devices have no prediction step.
-     - function at every corner with mismatch: 0 bit errors in every run that finished; ss_cold sample 1 and tt sample 1 still stop in sweep writes (6.17 and 6.53 us) with chgtol of 1e-15, so the rows that share those runs are pending.
+     - A step guard in the macro bench (an XSPICE oscillator that senses the word line) bounds the
+       step to about 50 ps while a word line is high, with chgtol back at 1e-14. function at every
+       corner with mismatch: 0 bit errors in all ten runs of the clean-clone CI of bc7cc41, and
+       every macro run finished: met.
    * - DR18
      - A correct lock at code 0 could score below 10 mV through the sweep's quantization.
      - moderate

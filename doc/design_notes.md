@@ -202,14 +202,16 @@ that senses the accessed word line (an input without load) and, while it is abov
 1 kOhm dummy load every 100 ps through a dac_bridge. Every edge is a breakpoint, so no step inside a
 pulse is longer than about 50 ps, and at 1 MHz below 0.3 V it adds nothing to idle cycles. chgtol
 went back to 1e-14. The six decks that had stopped or timed out ran through (tt sample 1, ss_cold
-sample 1, sf_cold sample 2, ss_cold 85 C sample 2; ff_hot sample 1 past 5 us), at 24 to 28 CPU
+sample 1, sf_cold sample 2, ss_cold 85 C sample 2; ff_hot sample 1 past 5 us; copies of the
+decks that signoff makes, run directly with ngspice, 7 at once on 8 cores), at 24 to 28 CPU
 minutes a run with mismatch, about 8 % more than without the guard and 40 % less than chgtol of
 1e-15 with it (42.5 minutes for tt sample 1). With the regulator's footer added (Regulator), the 13
 macro runs that the locked rows need (`signoff sim signoff/moswlvm.toml macro --corner C` at each
 corner, schematic periphery, extracted cell and precharge, 13 runs at once on 8 cores) all finished
 without a stop: 0 bit errors in all ten runs with mismatch, read access 2.66 to 2.74 ns at ss_cold
 (-20 and 85 C), split at SAE 50.8 to 112.2 mV, interlock 213 to 509 ps and word-line rise 0.11 to
-0.28 ns. Their CPU times under that load were 2087 to 4667 s with mismatch and 1630 s without.
+0.28 ns. Their CPU times under that load were 2087 to 4667 s with mismatch and 1630 s without. The clean-clone
+CI of bc7cc41 repeated every figure, at 1245 to 3955 s with mismatch and 902 s without.
 
 **A scan that finds no threshold prints no margin.** The post script printed the floor of a scan in
 which no cell failed as a margin. It now prints no wl_margin_mv for such a run and says why, so
