@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/moswlvm.toml
 
-.PHONY: all netlists layout rules macro bench crossings test signoff clean
+.PHONY: all netlists layout rules macro bench crossings flow maps plots test signoff clean
 
 all: netlists rtl layout
 
@@ -50,6 +50,19 @@ JOBS ?= 4
 crossings: all
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings -j $(JOBS)
+
+# controller through the kit's stock OpenROAD flow, two threads, work area build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# threshold maps of the logic bench, drawn by the model from the committed tt fit
+maps:
+	$(PYTHON) model/make_maps.py
+
+# datasheet plots from a signoff run's outputs, outside CI (needs matplotlib)
+OUT ?= build/signoff/moswlvm
+plots:
+	$(PYTHON) doc/plots.py $(OUT)
 
 test: all rules
 	$(PYTHON) -m pytest -v tests

@@ -51,8 +51,10 @@ name their run in the README's table of results.
      - serious
      - N_START of 128 cycles, read-back of the initial pattern with one retry, RST_N low for 1 us
        after the ramp.
-     - The controller testbench (a rail that comes up 125 cycles late, retry cases) and the macro
-       bench, whose row 15 powers up holding ~P.
+     - The controller testbench (a rail that comes up 125 cycles late, retry cases), the logic
+       bench over threshold maps (a rail that rises from 0 after reset, and one that starts 100
+       cycles late: CAL_ERR for a cell that needs 948 mV, a lock after the retry for one that
+       needs 931 mV), and the macro bench, whose row 15 powers up holding ~P.
    * - DR5
      - The read-access budget was closed at -20 C only.
      - serious
@@ -183,4 +185,9 @@ name their run in the README's table of results.
      - serious
      - The model's reference sweep must write through wl_driver, write_driver, colmux2, the
        bit-line load and the 10 pF rail, with the pulse timing of sram_crit.
-     - Pending: the model is not built yet.
+     - The model bench fits and sweeps on one deck: the timing block and row decoder driven as the
+       controller drives them, wl_driver on the 10 pF rail, colmux2, write_driver, the column's
+       sixteen extracted cells and the pair's second column. model_agreement at every corner and
+       sample: 0.1 to 15.4 mV against 30 mV (tt 14.6 and 1.3, ss_cold 15.0 and 2.2, ff_hot 14.5 and 0.1, sf_cold 15.4
+       and 1.4, fs_hot 14.4 and 0.7). The planted fault mux_select_swapped (a column-mux select slip) leaves the
+       write of 0 without its NMOS path and must fail the row.

@@ -22,7 +22,7 @@ module tb_wlvm_ctrl;
     logic [7:0] rdata;
 
     logic [33:0] in_vec;
-    logic [20:0] out_vec;
+    logic [21:0] out_vec;
 
     assign in_vec[0]     = clk;
     assign in_vec[1]     = rst_n;

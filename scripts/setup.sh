@@ -3,11 +3,14 @@
 set -euo pipefail
 
 # check the tools that the kit machine provides
-for tool in ngspice iverilog vvp yosys signoff make; do
+for tool in ngspice iverilog vvp yosys openroad signoff make; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is missing"; exit 1; }
 done
 [ -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" ] \
     || { echo "setup: the IHP SG13G2 kit is missing under ${PDK_ROOT:-/opt/pdk}"; exit 1; }
+
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] \
+    || { echo "setup: OpenROAD-flow-scripts are missing under ${FLOW_HOME:-/opt/orfs/flow}"; exit 1; }
 
 # install the Python packages that the benches and tests import
 echo "setup: installing Python packages"

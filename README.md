@@ -72,6 +72,13 @@ The other rows, from the runs named beside them:
 | reg_startup | reg_start.t_start_ns | <= 1000 ns | 178.2, 362.3, 28.3, 144.3, 312.4 ns | same | `make bench BENCH=reg_start CORNER=C` | schematic |
 | reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 74.2, 23.9, 12.2 mV | same | `make bench BENCH=reg_step CORNER=C` | schematic |
 | sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt | `signoff sim signoff/moswlvm.toml sa_offset --corner tt --samples 30` | schematic |
+| model_agreement | model.thr_mean_error_mv | <= 30 mV | 14.6, 1.3, 15.0, 2.2, 14.5, 0.1, 15.4, 1.4, 14.4, 0.7 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot; samples 1 and 2) | 5 corners x 2 samples | `signoff sim signoff/moswlvm.toml model --corner C` | model against the bench's own direct sweep (extracted cell, schematic periphery) |
+| fail_bits_64k (stretch) | model.fail_bits_64k | <= 0.1 | 0.0032, 0.0044, 0.0053, 0.0004, 0.0048, 0.0027, 2.51, 0.49, 0.0035, 0.0011 (missed at sf_cold) | same | same | model |
+| logic_bench | logic.failures | 0 | 0 of 5691 checks | none (Icarus) | `signoff sim signoff/moswlvm.toml logic` | logic |
+| logic_reset | logic.x_after_reset | 0 | 0 | none (Icarus) | same | logic |
+| logic_setup_slack | flow.setup_slack_ns | >= 0 ns | 0.199 ns (slow; 0.556 ns fast) | slow and fast Liberty, 5 % derate | `signoff sim signoff/moswlvm.toml flow` | routed controller, extracted RC |
+| logic_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.102 ns (fast; 0.327 ns slow) | same | same | same |
+| logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
 The `.ci/run` of bc7cc41 on a clean clone (its code is that of this page) exited 0 in 5361 s on 8
 cores (89 minutes wall, 492 CPU minutes): 110 tests passed, signoff/moswlvm.toml ended SIGNOFF OPEN
@@ -81,6 +88,11 @@ gave the same figures as the table above, with no stop. A macro run with mismatc
 of CPU there (ngspice's own count) and the run without mismatch 902 s, against the 10 minutes
 budgeted (signoff/pending, macro_budget). reg_ext_current (project row, EXT_WL high): 0.012, 0.0005, 0.32, 0.006 and 0.126 uA at tt,
 ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/moswlvm.toml reg_ext --corner C`, schematic).
+
+The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
+Liberty, 100 MHz) places 515 cells on a 25,910 um2 die (15,154 um2 core) and routes them without a
+violation. `signoff sim signoff/moswlvm.toml flow` took 100 s of wall time and 123 s of CPU on two
+threads, and `python3 flow/run_flow.py --cores 1` took 115 s of wall time (120 s of CPU).
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
 their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.
@@ -136,6 +148,12 @@ runs one bench at one corner. CI runs `signoff run` on each of the three configu
 signoff/moswlvm.toml (the macro, kind models), signoff/sram_cell.toml and signoff/sram_array.toml
 (the drawn cell and array, kind analog, with DRC, LVS and extraction).
 
+`make flow` takes the controller through the kit's stock OpenROAD flow (flow/run_flow.py, the
+same script as the flow bench), `make maps` draws the logic bench's threshold maps from the model's
+committed tt fit (tests/cases/model_fit_tt.json, written by model/model_bench.py at tt, sample 1),
+and `make plots OUT=build/signoff/moswlvm` draws the datasheet's plots from a sign-off run's outputs
+(it needs matplotlib, which CI does not install because it draws no plots).
+
 `make layout` draws build/gds/sram_cell.gds, precharge.gds and sram_array.gds from the KLayout
 scripts in layout/, and `make rules` measures LU.b and the wide-line spacing rules on them with
 layout/kit_rules.py (part of `make test`). `make crossings` runs each block's shortest bench once at
@@ -151,9 +169,11 @@ macro bench simulates.
 |---|---|
 | cells/ | one block a file, SPICE, with the reason for each size beside the device |
 | layout/ | KLayout scripts that draw the cell, precharge and array, the kit-rule script and the plot script |
-| rtl/ | the controller, its d_cosim wrapper and its testbench |
+| rtl/ | the controller, its d_cosim wrapper, its directed testbench, the threshold-map bench, the reset test and the logic bench's script |
+| model/ | the Python model (wlvm_model.py), its command bench (model_bench.py) and the map generator of the logic bench |
+| flow/ | the controller through the kit's stock OpenROAD flow: script, configuration, constraints |
 | benches/ | ngspice decks, the bench list shared by the configurations, and post/ for the figures that the project measures itself |
 | signoff/ | the three configurations, the locked limits and the pending list |
 | crossings/ | the corners of the crossings run, outside CI |
 | tests/ | tests of the measurements and of the kit-rule script, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes, the design review, the crossings record and the PNGs of the drawn cell and array |
+| doc/ | the datasheet and its plot script, design notes, the design review, the crossings record and the PNGs |

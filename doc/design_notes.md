@@ -247,3 +247,84 @@ sf_cold stopped with a time step of 1.25e-21 s between 44 and 71 ns, while VDD r
 started with a 50 mV imbalance, power up. Two more runs (fs_hot, and ss_cold at 85 C) stopped the same
 way in a trial write of the search. The nominal run at tt passes. This is open, and the
 function, cal_margin and read_access rows stay pending until the ramp converges with every draw.
+
+## Model bench
+
+**A cell flipped with its word line low.** The first bisection of a write threshold altered the port
+sources and the rail level at fixed instants after a clock edge. An alter lands on whatever time step
+the simulator holds, up to the 5 ns maximum in an idle phase, and with chgtol at 1e-14 C the charge
+error control cannot see a storage node (about 1 fC). A cell in another row, or the cell under test
+between its trials, was then solved in its other state within one step (tt, sample 2 of the first
+runs, a 1.2 V jump of row 2's storage node in 0.65 ns). A pulse source that does nothing else now puts
+a breakpoint on both instants of a cycle at which the control section alters a source, so every alter
+starts from a short first-order step, and the deck checks before each trial that the cell still holds
+what the last judgement saw (UPSET ends the run).
+
+**Runs stopped with too small a time step on node vdd.** The bench's supply reached the periphery
+through 0.5 Ohm alone, and a few tenths of a nanosecond after an alter the Newton iteration failed
+down to the smallest step at that node (fit at ff_hot sample 2, sweeps at ss_cold samples 1 and 2, the
+operating point at sf_cold sample 1). 0.6 pF of supply decoupling (cap_cmim) on the bench's VDD, the
+rest of each word line modelled as a gate load of fifteen pass gates and its wire capacitance (as the
+timing block's replica word line is) instead of sram_load cells whose bit lines were tied to VDD, and
+a step guard that bounds the step to about 50 ps while an access is under way (the macro bench's
+XSPICE oscillator, here on the controller's acc line) together let these runs finish. Looser
+tolerances were no cure: reltol of 3e-3 or trapezoidal integration gave a write-1 threshold of
+0.42 V at tt, 300 mV below the true one, because a cell flipped on a long step.
+
+**The fit's operating point failed at ss_cold.** With gminsteps=0, as in the macro bench, source
+stepping alone did not converge for the fit deck of ss_cold sample 2, and the run ended before its
+first trial. The model bench leaves gmin stepping on, which found the point.
+
+**Bisection cost.** A trial first cost two 10 ns cycles, one idle cycle for the rail and one for the
+write. The bench now runs the macro's 4.9 ns high phase in a 20 ns cycle, so the rail settles in the
+long low phase at little cost, and every trial writes the complement of what the cell holds, so a
+failed trial leaves the cell ready for the next one and no restoring write is needed. A trial costs
+about 2 s of CPU without the guard and about 3 s with it.
+
+**Sensitivities are forward differences.** Central differences on four probe cells doubled the fit's
+trials. The write threshold moved by 29.1 mV for 30 mV on the pass gates and by -10.3 mV for 30 mV
+on the pull-ups at tt, with the two directions equal to within the fit's 1.4 mV resolution, so two
+probes and forward differences are used.
+
+**The single-device sigma is larger than the kit's threshold sigma.** 64 copies gave 25 to 34 mV for
+the pass gate at tt, against 27.9 mV from the kit's threshold term alone, because the equivalent
+threshold shift at the write bias also carries the width, length and mobility terms. The bench now
+draws 200 copies of each device.
+
+## Logic bench and reset test
+
+**Threshold-map bench.** tb_wlvm_maps.sv runs the controller through its d_cosim wrapper against a
+16 x 16 array model whose cells carry a write threshold in mV for each direction. The rail model
+follows each code with a 100 ns time constant, and at power-up it starts at 0 and rises from 30
+cycles after RST_N, so it is within 1 mV of code 15 at about 0.99 us. Every search access must find
+the rail within 1 mV of its level. A threshold that lands exactly on a code level is moved up 1 mV by
+model/make_maps.py, because the rail's settling residue would otherwise decide the tie.
+
+**A slow rail at power-up.** With the regulator starting 100 cycles after release, the first pattern
+write sees 926 mV and the retry 935 mV. A cell that needs 948 mV then raises CAL_ERR without a trial,
+as designed, and one that needs 931 mV is written by the retry and the search locks normally.
+
+**EXT_WL after the lock.** The controller reads EXT_WL only at release, so raising it after CAL_DONE
+leaves CODE, CAL_DONE and CAL_ERR unchanged.
+
+**The directed testbench read tog past the end of its vector.** tb_wlvm_ctrl.sv declared the output
+vector 21 bits wide while tog is bit 21, so tog was unknown and its check could never fail. The
+vector is now 22 bits wide.
+
+## Logic flow
+
+**Clock root fanout.** With CTS_BUF_DISTANCE = 100 the clock tree left its branch points unbuffered
+and the root buffer drove all 16 leaf buffers, against the Liberty fanout limit of 8. With 50 every
+branch is buffered (the root drives 4 buffers and each of those 4).
+
+**Detailed routing took 437 s.** Without cell padding, Metal2 shorts between via pads of neighbouring
+pins left 70 violations after three passes. One site of padding in global and detailed placement
+routes in 38 to 50 s with no violation.
+
+**Synthesis clock period.** The platform reads the synthesis period from a `set clk_period` line in
+the SDC, so the SDC uses that name.
+
+**Controller output delay.** The routed controller's slowest output (code[3]) is valid 1.15 ns after
+CLK at the slow Liberty corner (0.54 ns of clock tree and 0.60 ns from register to port), while the
+macro bench gives d_cosim 0.4 ns. The macro's read access at ss_cold would grow by up to 0.75 ns with
+the routed delay, which is listed in signoff/pending.

@@ -1,0 +1,223 @@
+# moswlvm datasheet
+
+moswlvm is a 16 x 16 six-transistor SRAM macro (256 bits as 32 words of 8 bits) on IHP SG13G2
+sg13_lv devices. It is meant to buffer calibration data on an image-sensor chip, where the matching
+of the bit cells decides the yield. At power-up the macro measures its own write margin and sets the
+level of its word lines from it. This is Word-Line Voltage Margin (WLVM) calibration. The last
+inverter of every word-line driver runs from its own rail, VDD_WL, which an on-chip regulator sets to
+0.600 + 0.025 k V for codes k = 0 to 15. A search over the codes finds the lowest level at which every
+cell in scope writes in both directions and locks VDD_WL one code above it. Every cell then writes at
+the lowest safe word-line level, which keeps the read margin as large as the cells allow.
+
+## Block diagram
+
+```
+ CLK RST_N ADDR DIN WE EN  EXT_WL SCOPE_LO/HI            VREF 0.30 V      VDD_WL pin
+   |   |    |    |  |  |     |       |                      |                 ^
+ +-v---v----v----v--v--v-----v-------v------+      +--------v-----------------+---------+
+ | wlvm_ctrl (SystemVerilog in d_cosim)     |      | vddwl_reg: ota5t drives a PMOS     |
+ | port registers, user/search mux, search  |----->| pass, Miller Cc + Rz, 10 pF, 40 uA |
+ +--+---------+--------+---------+----------+ code | bleed set by VREF over an rppd,    |
+    | row     | col    | wdata   | wr, acc, tog    | wl_ladder (16 rppd taps)           |
+    |         |        |         |                 +-----------------+------------------+
+ +--v------------+     |         |                                   | VDD_WL
+ | row_decoder,  |  timing: access latch on tog, precharge, word-line |
+ | wl_driver on  |  enable, write pulse, SAE from a replica bit line  |
+ | VDD_WL        |==> WL[15:0] <--------------------------------------+
+ +---------------+   +----------------------------------------------------------+
+                     | sram_array 16x16 sram_cell, precharge per column pair     |
+                     | colmux2 per I/O bit                                       |
+                     +-----------+------------------------------+----------------+
+                                 | 8 data-line pairs            | 8 data-line pairs
+                       write_driver x8                sense_amp x8 -> out_latch -> DOUT[7:0]
+```
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREF | analog in | 0.30 V reference, which sets the regulator's bias currents |
+| CLK | in | 100 MHz, 50 % duty |
+| RST_N | in | power-on reset, low for at least 1 us after VDD is in range. The search starts when it rises. |
+| ADDR[4:0] | in | ADDR[4:1] selects the row and ADDR[0] the column of each pair |
+| DIN[7:0], WE, EN | in | write data, write enable and access enable, registered on the rising edge |
+| DOUT[7:0] | out | read data, valid in the cycle of the read and held until the next read |
+| CAL_DONE, CAL_ERR, CODE[3:0] | out | search finished, search failed, locked code |
+| EXT_WL | in | 1 turns the regulator, pass device and bleed off. VDD_WL then comes from its pin and no search runs. |
+| VDD_WL | analog | the word-line rail, observed or forced |
+| SCOPE_LO[3:0], SCOPE_HI[3:0] | in | first and last row that the search covers |
+
+I/O bit b uses columns 2b and 2b+1. The search pattern is the checkerboard P(r,c) = (r+c) mod 2.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.08 to 1.32 V |
+| junction temperature | -20 to 85 C |
+| clock | 100 MHz, 50 % duty |
+| VREF | 0.30 V |
+| VDD_WL, regulated | 0.600 to 0.975 V, 16 levels 25 mV apart |
+
+Note that every regulator current is VREF over an rppd resistor, so the currents move in proportion
+with VREF.
+
+## Access timing
+
+The controller registers ADDR, DIN, WE and EN on the rising edge of CLK and starts an access when EN
+is high. Precharge is released and the decoder settles before the word line of the addressed row rises
+to VDD_WL. In a write, the write driver pulls one bit line of each selected pair to ground while the
+word line is high, and the word line falls after the falling clock edge. In a read, the sense
+amplifiers fire (SAE) from a replica bit line once the bit-line split covers the sense budget, the word
+line falls right after SAE, and the output latch holds DOUT. Precharge turns on again at the falling
+edge. You can therefore take DOUT on the next rising edge. After CAL_DONE the controller passes ADDR and DIN to the row and
+column path on every rising edge, even while EN is low. No access starts then, but you should hold
+them steady between accesses to save power.
+
+The table gives the 50 % crossings after the rising clock edge for the user test at tt without
+mismatch, with VDD_WL locked at code 6 (0.759 V). They were taken from the macro waveform of the
+clean-clone CI run of bc7cc41.
+
+| event | read | write |
+|---|---|---|
+| word line rises | 1.32 ns | 1.28 ns |
+| SAE rises | 1.73 ns | |
+| DOUT valid | 1.90 to 1.92 ns | |
+| word line falls | 2.07 ns | 5.52 ns |
+
+Read access (clock edge to sense output) is 1.92 ns at tt, and 2.66 to 2.74 ns at ss_cold (1.08 V,
+-20 and 85 C, two mismatch samples each) against the specification's 3.5 ns.
+
+## Power-up search
+
+While RST_N is low the code is 15 (0.975 V). After RST_N rises the controller waits 128 cycles for the
+regulator to start, then writes P to every word in scope at code 15 and reads it back. A word that
+fails is written once more, and a second failure raises CAL_ERR. Each trial at code c waits 60 cycles
+for the rail to settle, then writes ~P, reads it, writes P and reads it, all at code c. A binary search
+finds c*, the lowest passing code, in four trials, with a fifth at code 15 only when all four failed.
+The lock is code 0 for c* = 0 and c* + 1 otherwise. When c* = 15 or nothing passed, the code stays 15
+and CAL_ERR is raised. CAL_DONE rises 60 cycles after the lock, and from then on the port is yours.
+
+The search takes 430 + 36 R cycles for R rows in scope (466 cycles, or 4.66 us at 100 MHz, for one
+row, and 1006 cycles for the whole array). A fifth trial adds 60 + 8 R cycles and a retried word adds
+two. The controller ignores ADDR, DIN, WE and EN until CAL_DONE is high, and the search overwrites
+every row in scope, so write your data after CAL_DONE.
+
+The lock lies one to two steps (nominally 25 to 50 mV) above the weakest cell's write threshold, and
+the specification asks for 10 to 55 mV.
+
+![Power-up search](power_up_search.png)
+
+*Power-up search at tt without mismatch. RST_N rises at 35 ns, the trials run at codes 7, 3, 5 and
+4, and CAL_DONE rises at 4.69 us with code 6, followed by the user test. Extracted sram_cell and
+precharge, schematic periphery, from the clean-clone CI run of bc7cc41.*
+
+![VDD_WL code steps](reg_steps.png)
+
+*VDD_WL through the regulator's code steps at fs_hot, the corner with the slowest settling (262.3 ns),
+against the nominal level 0.600 + 0.025 k V. Schematic regulator, from the clean-clone CI run of
+bc7cc41.*
+
+## Limiting the search with SCOPE_LO and SCOPE_HI
+
+The search covers the rows from SCOPE_LO to SCOPE_HI, and 0 and 15 cover the whole array. The pins are
+sampled while the controller waits after reset, so they must be stable from the rise of RST_N for at
+least 128 cycles. A scope with SCOPE_LO above SCOPE_HI wraps past row 15 to row 0. A narrow scope
+shortens the search, but the lock then holds only for the rows in scope, and a weaker cell outside it
+may fail to write at the locked level.
+
+## Forcing the word-line rail with EXT_WL
+
+Set EXT_WL high before you release RST_N if you want to drive VDD_WL yourself, for example to measure
+the array at a chosen word-line level. The regulator, its pass device and its bleed are then off, no
+search runs, and CAL_DONE rises three cycles after RST_N with CAL_ERR low. You must drive VDD_WL from
+its pin for as long as EXT_WL is high, because nothing else holds the rail. The regulator then draws
+only leakage (0.32 uA at most, at ff_hot). The read SNM is measured with the word line at 0.975 V,
+and read stability falls as the word line rises, so keep a forced level at or below 0.975 V. With EXT_WL low you may observe VDD_WL on its pin, but the
+pin must not load the rail.
+
+## Drawn core
+
+The bit cell and the array with its precharge row are drawn under the kit's logic rules and pass DRC
+and LVS. signoff reports 12.38 um2 for the cell and 2071 um2 for the array.
+
+![Bit cell](sram_cell.png)
+
+*The drawn bit cell, from the layout script of the cell.*
+
+![Array](sram_array.png)
+
+*The drawn 16 x 16 array with its precharge row.*
+
+![Read butterfly](read_butterfly.png)
+
+*Read butterfly of sample 9, the lowest of 30 at fs_hot, the corner with the lowest read SNM (132.5 mV,
+mean - 3 sigma). Word line at 0.975 V, extracted sram_cell, from the clean-clone CI run of bc7cc41.*
+
+## Write-margin model
+
+model/wlvm_model.py describes each cell by the write threshold of each direction,
+thr = thr0 + s_PG dVt_PG + s_PU dVt_PU, where dVt_PG and dVt_PU are the threshold shifts of the pass
+gate and pull-up on the side that falls, each drawn from N(0, sigma). A cell writes once VDD_WL
+clears the higher of its two thresholds. The level locked in an N-bit instance is the code above the
+weakest of N draws, and the expected count of failing bits adds, over the N bits, each cell's chance
+of a failed write at that level and the chance that the sense offset (drawn from the sense
+amplifier's sigma) opposes the read split at that level and exceeds it.
+
+The model bench (model/model_bench.py) fits the parameters at every corner and sample from its own
+runs of the macro's blocks. thr0, s_PG and s_PU come from nominal writes (mismatch off) through one
+column pair of the write path: the timing block and row decoder driven as the controller drives them,
+wl_driver on a 10 pF rail, colmux2, write_driver, sixteen cells on the column and the pair's second column as bit-line load, with a 30 mV source
+in series with the gates of the probed devices. sigma_PG and sigma_PU come from 200 single devices of
+the drawn cell's sizes at the write bias, and the sense sigma from sixteen sense amplifiers. The same
+deck with mismatch on bisects both directions of twelve cells, and the model's mean threshold is
+compared with theirs. At tt the fit gives thr0 = 720.6 mV, s_PG = 1.03, s_PU = -0.28, sigma_PG =
+28 to 31 mV, sigma_PU = 14 mV and a sense sigma of 5.9 to 6.7 mV.
+
+![Model against the direct sweep](model_thresholds.png)
+
+*@MODELCAPTION@*
+
+## Results
+
+Every figure below is from the clean-clone CI run of commit bc7cc41, which ran `signoff run` on each
+configuration: moswlvm (the macro) ended SIGNOFF OPEN, and sram_cell and sram_array ended SIGNOFF
+PASS. A macro row is simulated on the macro view, which holds the extracted bit cell and precharge and
+a schematic periphery. A row shown as unmet is listed in signoff/pending with its reason.
+
+| row | limit | worst figure | corner | view | run |
+|---|---|---|---|---|---|
+| function_tt | 0 bit errors | 0 | tt, no mismatch | macro view | moswlvm |
+| function | 0 bit errors | 0 in all 10 runs | 5 corners x 2 samples | macro view | moswlvm |
+| cal_margin | 10 to 55 mV | unmet: no figure at ff_hot, where no cell failed down to 730.5 and 782.3 mV; 21.5 to 43.4 mV in the other 8 runs | 5 corners x 2 samples | macro view | moswlvm |
+| read_access | <= 3.5 ns | 2.74 ns | ss_cold at 85 C, sample 1 | macro view | moswlvm |
+| analog_power | <= 0.6 mW | 0.248 mW | tt, no mismatch | macro view | moswlvm |
+| rsnm | >= 120 mV, mean - 3 sigma | 132.5 mV | fs_hot, 30 samples | extracted cell | sram_cell |
+| array_leakage | <= 1 uA | 0.349 uA | ff_hot | extracted array | sram_array |
+| reg_phase_margin | >= 50 deg | 61.1 deg | tt | schematic | moswlvm |
+| reg_settling | <= 300 ns | 262.3 ns | fs_hot | schematic | moswlvm |
+| reg_startup | <= 1000 ns | 365.2 ns | ss_cold | schematic | moswlvm |
+| model_agreement | <= 30 mV | 15.4 mV | sf_cold, sample 1 (0.1 to 15.4 mV over the ten runs) | model against its own direct sweep (extracted cell, schematic periphery) | moswlvm |
+| logic_bench | 0 failures | 0 of 5691 checks | no corner | logic in Icarus | moswlvm |
+| logic_reset | 0 unknown outputs | 0 | no corner | logic in Icarus | moswlvm |
+| logic_setup_slack | >= 0 ns | 0.199 ns | slow Liberty (0.556 ns fast), 5 % derate | routed controller | moswlvm |
+| logic_hold_slack | >= 0 ns | 0.102 ns | fast Liberty (0.327 ns slow), 5 % derate | routed controller | moswlvm |
+| logic_route | 0 violations | 0 | no corner | routed controller | moswlvm |
+| sense_offset (stretch) | <= 8 mV, sigma | 5.05 mV | tt, 30 samples | schematic | moswlvm |
+| fail_bits_64k (stretch) | <= 0.1 | unmet: 2.51 (0.49 in sample 2) | sf_cold, sample 1 (0.0004 to 0.0053 at the other corners) | model | moswlvm |
+| reg_level (project) | <= 15 mV | unmet: 74.2 mV (23.9 mV at sf_cold, 11.4 to 12.5 mV elsewhere) | ff_hot | schematic | moswlvm |
+| sense_split (project) | >= 50.3 mV | 50.8 mV | ss_cold, sample 2 | macro view | moswlvm |
+| input_interlock (project) | >= 50 ps | 213 ps | ff_hot, sample 2 | macro view | moswlvm |
+| wl_rise (project) | <= 1 ns | 0.28 ns | fs_hot, sample 2 | macro view | moswlvm |
+| reg_ext_current (project) | <= 1 uA | 0.32 uA | ff_hot | schematic | moswlvm |
+
+The regulator level misses its row at ff_hot and sf_cold, because the five-transistor OTA's output
+leaves saturation before the pass gate reaches the level that it needs there. At ff_hot the rail then
+hardly follows the direct sweep's reference steps, so no cell fails in the sweep and cal_margin has no
+figure there. The steps between codes stay between 18.8 and 25.5 mV at every corner.
+
+The model's expected failing bits in a 64 kbit instance miss their stretch row at sf_cold, where
+thr0 is 842 mV and the weakest of 65,536 cells lies above the top code (0.975 V). A 64 kbit array
+would need a code range above 0.975 V at that corner. The 16 x 16 macro locks well inside its range
+there.
