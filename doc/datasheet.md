@@ -177,13 +177,14 @@ compared with theirs. At tt the fit gives thr0 = 720.6 mV, s_PG = 1.03, s_PU = -
 
 ![Model against the direct sweep](model_thresholds.png)
 
-*@MODELCAPTION@*
+*Cell write thresholds at ss_cold, sample 1: 100,000 cells drawn from the model's fit (seed 1) against the twelve cells of the model bench's direct sweep (extracted sram_cell, schematic periphery), model mean 778.2 mV against 763.2 mV, from `signoff sim signoff/moswlvm.toml model --corner ss_cold` on commit 9f2433b. The view is the model against its own schematic sweep.*
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit bc7cc41, which ran `signoff run` on each
-configuration: moswlvm (the macro) ended SIGNOFF OPEN, and sram_cell and sram_array ended SIGNOFF
-PASS. A macro row is simulated on the macro view, which holds the extracted bit cell and precharge and
+The macro, regulator and drawn-core figures below are from the clean-clone CI run of commit bc7cc41,
+which ran `signoff run` on each configuration: moswlvm (the macro) ended SIGNOFF OPEN, and sram_cell
+and sram_array ended SIGNOFF PASS. The model, logic and flow figures are from `signoff sim` of their
+benches on commit 9f2433b, which changes none of the circuits that the other rows simulate. A macro row is simulated on the macro view, which holds the extracted bit cell and precharge and
 a schematic periphery. A row shown as unmet is listed in signoff/pending with its reason.
 
 | row | limit | worst figure | corner | view | run |
