@@ -275,6 +275,13 @@ tolerances were no cure: reltol of 3e-3 or trapezoidal integration gave a write-
 stepping alone did not converge for the fit deck of ss_cold sample 2, and the run ended before its
 first trial. The model bench leaves gmin stepping on, which found the point.
 
+**A fault that stops the bench is not a caught fault.** A colmux2 select slip (the NMOS pass of
+column 2b on col in place of col_n) leaves the write of 0 with the PMOS pass alone, and the fit's
+restoring write then fails even at full rail, so every run of the bench ends without a figure. In
+the clean-clone CI of 9f2433b signoff did not count that as model_agreement going from pass to fail.
+The patch stays in tests/faults/ but out of the sign-off until a slip is found that moves the model's
+figure by value (signoff/pending, fault_circuit_model).
+
 **Bisection cost.** A trial first cost two 10 ns cycles, one idle cycle for the rail and one for the
 write. The bench now runs the macro's 4.9 ns high phase in a 20 ns cycle, so the rail settles in the
 long low phase at little cost, and every trial writes the complement of what the cell holds, so a
