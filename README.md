@@ -86,8 +86,9 @@ PASS, and signoff/moswlvm.toml ended SIGNOFF FAIL on one item alone, the planted
 which stops the model bench instead of moving its figure and so was not counted as caught. Every
 spec row that failed there was on the pending list, and the model, logic and flow figures above are
 the ones it printed. The fault was then taken out of signoff/moswlvm.toml and listed in
-signoff/pending (fault_circuit_model); on the next commit only `signoff run signoff/moswlvm.toml
---only faults` was run on a clean clone, and the whole .ci/run was not run again. A model-bench run
+signoff/pending (fault_circuit_model). The whole .ci/run was not run again on that change: a
+`signoff run signoff/moswlvm.toml --only faults` on a clean clone first reruns every spec row, so it
+was stopped, and the result of the change is not yet shown by a run. A model-bench run
 took 1113 s of CPU on average in that CI (fit up to 348 s, direct sweep up to 863 s) and a macro run
 up to 3942 s (signoff/pending, macro_budget). reg_ext_current (project row, EXT_WL high): 0.012, 0.0005, 0.32, 0.006 and 0.126 uA at tt,
 ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/moswlvm.toml reg_ext --corner C`, schematic).
