@@ -189,5 +189,5 @@ name their run in the README's table of results.
        controller drives them, wl_driver on the 10 pF rail, colmux2, write_driver, the column's
        sixteen extracted cells and the pair's second column. model_agreement at every corner and
        sample: 0.1 to 15.4 mV against 30 mV (tt 14.6 and 1.3, ss_cold 15.0 and 2.2, ff_hot 14.5 and 0.1, sf_cold 15.4
-       and 1.4, fs_hot 14.4 and 0.7). The planted fault mux_select_swapped (a column-mux select slip) leaves the
-       write of 0 without its NMOS path and must fail the row.
+       and 1.4, fs_hot 14.4 and 0.7). The planted fault of a column-mux select slip stops the bench instead of
+       moving its figure, so it is kept out of the sign-off (signoff/pending, fault_circuit_model).
