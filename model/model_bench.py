@@ -316,6 +316,7 @@ def device_run(work, netlist_text, vgate, vdd):
     pu = device_sizes(cell, "pu")
     devices = []
     prints = []
+    # copies of the drawn pass gate and pull-up, sized as the extracted cell's own devices
     for k in range(DEVICE_COPIES):
         devices.append(f"vmpg{k} mid dpg{k} dc 0")
         devices.append(f"xpg{k} dpg{k} gpg 0 0 sg13_lv_nmos {pg}")
