@@ -59,7 +59,7 @@ flow:
 maps:
 	$(PYTHON) model/make_maps.py
 
-# datasheet plots from a signoff run's outputs, outside CI (needs matplotlib)
+# datasheet plots from a signoff run's outputs, outside CI
 OUT ?= build/signoff/moswlvm
 plots:
 	$(PYTHON) doc/plots.py $(OUT)

@@ -5,11 +5,11 @@ moswlvm macro bench: power-up search, checkerboard through the user port, direct
 .include cells/moswlvm.spice
 
 * controller, built from rtl/ by make
+* The 0.4 ns here and each output's d_buffer in the top cell add up to its routed delay
+* (scripts/gen_top.py, COSIM_DELAY_NS).
 .model wlvm_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wlvm_cosim.vvp"] delay=0.4n
 
-* Step control: gear, and the default charge tolerance. A storage node holds about 1 fC, below
-* what chgtol lets the charge error control see, so the step guard below bounds the step while the
-* word line is high instead (doc/design_notes.md, Macro bench).
+* step control: gear and the default charge tolerance
 .option method=gear xtrtol=7 itl4=100 rshunt=1e12 gminsteps=0 chgtol=1e-14
 
 * supplies, up from the start
@@ -97,16 +97,6 @@ xdut vdd 0 vref clk rst_n addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done cal_err code3 code2 code1 code0 ext_wl vdd_wl
 + scope_lo3 scope_lo2 scope_lo1 scope_lo0 scope_hi3 scope_hi2 scope_hi1 scope_hi0 moswlvm_crit
 
-* step guard, part of the bench and not of the macro
-* While the accessed word line is above 0.3 V, an XSPICE oscillator that senses it (an input
-* without load) toggles a 1 kOhm dummy load every 100 ps. Each edge is a breakpoint, so no step
-* across a cell's 25 ps flip is longer than about 50 ps. At 1 MHz below 0.3 V it adds no point.
-aguard xdut.wl15 guardd guardosc
-.model guardosc d_osc cntl_array=[-1 0.3 0.31 2] freq_array=[1e6 1e6 5e9 5e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
-aguarddac [guardd] [guard] guarddac
-.model guarddac dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
-rguard guard 0 1k
-
 * power-up state: row 15 holds the inverse checkerboard, column 15 above it holds 1
 .ic v(xdut.xarray.xc15_0.q)=0 v(xdut.xarray.xc15_0.qb)={vdd}
 .ic v(xdut.xarray.xc15_1.q)={vdd} v(xdut.xarray.xc15_1.qb)=0
@@ -143,7 +133,9 @@ rguard guard 0 1k
 .save v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(level) v(vrefs)
 .save v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.save v(xdut.sae) v(xdut.wlen) v(xdut.we_p) v(xdut.col_i) v(xdut.wd0_i)
+.save v(xdut.sae) v(xdut.wlen) v(xdut.we_p) v(xdut.col_i) v(xdut.wd0_i) v(xdut.open) v(xdut.clk_n)
+.save v(xdut.row0_m) v(xdut.row1_m) v(xdut.row2_m) v(xdut.row3_m) v(xdut.col_m) v(xdut.wr_m) v(xdut.acc_m)
+.save v(xdut.wd0_m) v(xdut.wd1_m) v(xdut.wd2_m) v(xdut.wd3_m) v(xdut.wd4_m) v(xdut.wd5_m) v(xdut.wd6_m) v(xdut.wd7_m)
 .save v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dl4) v(xdut.dl5) v(xdut.dl6) v(xdut.dl7)
 .save v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3) v(xdut.dlb4) v(xdut.dlb5) v(xdut.dlb6) v(xdut.dlb7)
 .save v(xdut.xarray.xc15_0.q) v(xdut.xarray.xc15_1.q) v(xdut.xarray.xc15_2.q) v(xdut.xarray.xc15_3.q)
@@ -194,6 +186,7 @@ end
 let tn = time[last]
 let clock = (v(code3)[last] gt vhalf) * 8 + (v(code2)[last] gt vhalf) * 4 + (v(code1)[last] gt vhalf) * 2 + (v(code0)[last] gt vhalf)
 echo CALDONE $&done $&tn $&clock
+echo PHASE search
 rusage time
 let n = n + 1
 
@@ -232,7 +225,9 @@ let stage = 0
 let vlock = 0
 let vlev = vrefnom
 let nlev = 0
-let failed = 0
+let fine = 0
+let vfail = 0
+let dvref = 0
 let sweeping = done
 let prevkind = 0
 let prevword = 0
@@ -326,14 +321,15 @@ while sweeping = 1
 
   * keep the search and user-test waveforms for the post script
   if stage = 0
-    wrdata macro_wave.txt v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7) v(xdut.sae) v(xdut.wlen) v(xdut.we_p) v(xdut.col_i) v(xdut.wd0_i) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dl4) v(xdut.dl5) v(xdut.dl6) v(xdut.dl7) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3) v(xdut.dlb4) v(xdut.dlb5) v(xdut.dlb6) v(xdut.dlb7)
+    wrdata macro_wave.txt v(clk) v(cal_done) v(cal_err) v(code3) v(code2) v(code1) v(code0) v(vdd_wl) v(xdut.wl15) i(vvdd) v(xdut.rd0) v(xdut.rd1) v(xdut.rd2) v(xdut.rd3) v(xdut.rd4) v(xdut.rd5) v(xdut.rd6) v(xdut.rd7) v(xdut.sae) v(xdut.wlen) v(xdut.we_p) v(xdut.col_i) v(xdut.wd0_i) v(xdut.open) v(xdut.clk_n) v(xdut.row0_m) v(xdut.row1_m) v(xdut.row2_m) v(xdut.row3_m) v(xdut.col_m) v(xdut.wr_m) v(xdut.acc_m) v(xdut.wd0_m) v(xdut.wd1_m) v(xdut.wd2_m) v(xdut.wd3_m) v(xdut.wd4_m) v(xdut.wd5_m) v(xdut.wd6_m) v(xdut.wd7_m) v(xdut.dl0) v(xdut.dl1) v(xdut.dl2) v(xdut.dl3) v(xdut.dl4) v(xdut.dl5) v(xdut.dl6) v(xdut.dl7) v(xdut.dlb0) v(xdut.dlb1) v(xdut.dlb2) v(xdut.dlb3) v(xdut.dlb4) v(xdut.dlb5) v(xdut.dlb6) v(xdut.dlb7)
     echo USEREND $&vlock
+    echo PHASE user
     rusage time
 
     * sweep only where mismatch is drawn
     * No row judges the margin of a run without mismatch, whose sixteen cells are identical and
     * flip together at the threshold, so such a run ends after the user test.
-    let drawn = abs(@n.xdut.xtiming.xckn.nsg13_lv_nmos[delvto])
+    let drawn = abs(@n.xdut.xib_clk.xn1.nsg13_lv_nmos[delvto])
     if drawn = 0
       let sweeping = 0
       echo SWEEPSKIP no mismatch drawn
@@ -341,9 +337,10 @@ while sweeping = 1
   end
 
   * judge a sweep level
-  * Levels fall from one code below the lock, 2.5 mV a step, with the regulator's loop closed
-  * at the locked code and VREF stepped. A lock at code 0 is judged at the code-0 level alone.
-  * After the first level that fails, one more is judged, after P is written back at the lock.
+  * Levels fall from the search's lowest passing code, 7.5 mV a step, with the regulator's loop
+  * closed at the locked code and VREF stepped. Past the first level that fails, the two levels
+  * between it and the last passing one are judged on the way back up, so every threshold is
+  * found to 2.5 mV. A lock at code 0 is judged at the code-0 level alone.
   if stage > 0
     let failany = mean(fails) gt 0
     let atcode0 = (clock eq 0) * (nlev eq 0)
@@ -352,19 +349,26 @@ while sweeping = 1
       echo SWEEPCODE0 $&railpulse
     end
     let nlev = nlev + 1
-    if failed > 0
-      let sweeping = 0
-    end
-    if failany = 1
-      let failed = 1
-    end
-    if failed = 0
-      if clock = 0
+    let nextv = vlev - 3 * dvref
+    if fine = 1
+      if failany = 1
         let sweeping = 0
       end
+      if vlev < vfail + 1.5 * dvref
+        let sweeping = 0
+      end
+      let nextv = vfail + dvref
     end
-    if nlev = 1
+    if fine = 0
       if failany = 1
+        let fine = 1
+        let vfail = vlev
+        let nextv = vfail + 2 * dvref
+        if nlev = 1
+          let sweeping = 0
+        end
+      end
+      if clock = 0
         let sweeping = 0
       end
     end
@@ -374,6 +378,7 @@ while sweeping = 1
     if nlev > 11
       let sweeping = 0
     end
+    let vlev = nextv
   end
 
   * build the next level's table
@@ -381,35 +386,14 @@ while sweeping = 1
   let nops = 0
   let railpulse = 0
   let wait = 10
-  if failed > 0
-    let ok[nops] = 3
-    let ov[nops] = vrefnom
-    let oc[nops] = 8
-    let oj[nops] = 0
-    let nops = nops + 1
-    let ok[nops] = 1
-    let ow[nops] = 0
-    let od[nops] = 1
-    let oc[nops] = 1
-    let oj[nops] = 0
-    let nops = nops + 1
-    let ok[nops] = 1
-    let ow[nops] = 1
-    let od[nops] = 0
-    let oc[nops] = 1
-    let oj[nops] = 0
-    let nops = nops + 1
-    let wait = 20
-  end
   if stage = 1
     let wait = 2
+    let vlev = vrefnom
+    let dvref = vrefnom * 0.0025 / vlock
     if clock > 0
       let vlev = vrefnom * (vlock - 0.025) / vlock
       let wait = 25
     end
-  end
-  if stage > 1
-    let vlev = vlev - vrefnom * 0.0025 / vlock
   end
   let ok[nops] = 3
   let ov[nops] = vlev
@@ -417,13 +401,16 @@ while sweeping = 1
   let oj[nops] = 0
   let nops = nops + 1
 
-  * the trial's operations: ~P to both words, read both, P to both words, read both
+  * one pair a level: ~P to both words, then P to both words, judged on the storage nodes
+  * A cell that failed one direction at a lower level may already hold ~P, so its ~P write is no
+  * test here. That direction passed at the lower level, and a write only gets easier as the
+  * level rises.
   let k = 0
-  while k < 8
-    let ok[nops] = 1 + (floor(k / 2) - 2 * floor(k / 4))
+  while k < 4
+    let ok[nops] = 1
     let ow[nops] = k - 2 * floor(k / 2)
     let od[nops] = ow[nops]
-    if k > 3
+    if k > 1
       let od[nops] = 1 - ow[nops]
     end
     let oc[nops] = 1
@@ -433,6 +420,8 @@ while sweeping = 1
   end
 end
 echo SWEEPEND $&nlev
+echo PHASE sweep
 rusage time
+rusage elapsed tranpoints traniter trancuts space
 .endc
 .end

@@ -33,16 +33,14 @@ rclk clks clk 50
 * breakpoints at the two instants of a cycle when the control section alters sources
 * An alter lands on a large time step otherwise, and a cell can then settle in its other state
 * with its word line low (doc/design_notes.md, Model bench).
-vbrk brk 0 pulse(0 1 20.45n 10p 10p 11.59n 20n)
+vbrk brk 0 pulse(0 1 19.05n 10p 10p 12.99n 20n)
 rbrk brk 0 1meg
 xib_clk clk clk_b vdd 0 io_buf
 
-* controller outputs, stepped by the control section 0.4 ns after a rising edge
+* controller outputs as latched levels, set by the control section 1 ns before a rising edge
 * 1 kOhm into 50 fF gives the 110 ps edges of the controller's bridge, then the macro's output buffer.
-vtog togs 0 dc 0
-rtog togs tog_c 1k
-ctog tog_c 0 50f
-xob_tog tog_c tog_i vdd 0 io_buf
+* The port latches are left out: a level set while they are open and held through the access is
+* what they pass on, so only their load on the timing block's latch enable is kept.
 vacc accs 0 dc 0
 racc accs acc_c 1k
 cacc acc_c 0 50f
@@ -87,7 +85,7 @@ aguarddac [guardd] [guard] guarddac
 rguard guard 0 1k
 
 * timing and row path
-xtiming clk_b tog_i acc_i wr_i pre_n wlen we_p sae vdd_wl vdd 0 timing
+xtiming clk_b acc_i wr_i pre_n wlen we_p sae open open_n clk_n vdd_wl vdd 0 timing
 xdec row3_i row2_i row1_i row0_i wlen wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 vdd 0 row_decoder
 xwld0 wlb0 wl0 vdd_wl 0 wl_driver
 xwld1 wlb1 wl1 vdd_wl 0 wl_driver
@@ -157,13 +155,16 @@ xol0 saq0 saqb0 sae rd0 vdd 0 out_latch
 xdo0 rd0 dout0 vdd 0 io_buf
 cdout0 dout0 0 10f
 
-* wire loads as in the top cell, plus the gates of the seven other I/O bits and fifteen precharge cells
-xcw_tog tog_i 0 cparasitic c=5f
+* wire loads as in the top cell, plus the gates of the seven other I/O bits, fifteen precharge cells
+* and the sixteen port latches
 xcw_wlen wlen 0 cparasitic c=12f
 xcw_pre_n pre_n 0 cparasitic c=48f          ; 8 fF of wire and about 40 fF of fifteen precharge cells' gates
 xcw_sae sae 0 cparasitic c=50f              ; 15 fF of wire and about 35 fF of seven sense amplifiers and latches
 xcw_we_p we_p 0 cparasitic c=45f            ; 15 fF of wire and about 30 fF of seven write drivers' enables
 xcw_col_i col_i 0 cparasitic c=20f          ; 10 fF of wire and about 10 fF of seven mux inverters
+xcw_open open 0 cparasitic c=30f            ; 20 fF of wire and about 10 fF of fifteen latches' gates
+xcw_open_n open_n 0 cparasitic c=38f        ; 20 fF of wire and about 18 fF of fifteen latches' gates
+xcw_clk_n clk_n 0 cparasitic c=11f          ; 10 fF of wire and about 1 fF of one latch's gates
 xcw_dl0 dl0 0 cparasitic c=3f
 xcw_dlb0 dlb0 0 cparasitic c=3f
 
@@ -194,20 +195,20 @@ let qall = vector(16)
 
 * start from the operating point with the rail at the first level
 let n = 0
-let tset = tr0 + 0.4n - 1p
+let tset = tr0 - 1n - 1p
 stop when time > $&tset
 let level = (lo[0] + hi[0]) / 2
 alter vwl dc = $&level
 tran 50p 100u 0 5n
-let togv = 0
 let errors = 0
 let alive = 1
 
 * bisect each cell's two write directions
-* One trial a clock cycle: the access is set 0.4 ns after the rising edge, the write is judged
-* 7 ns after the falling edge, and the rail then has 8 time constants for the next level. Every
-* trial writes the complement of what the cell holds, so a failed trial leaves the cell ready
-* for the next trial in the same direction and no restoring write is needed.
+* One trial a clock cycle: the access is set 1 ns before the rising edge and starts at it, the
+* write is judged 7 ns after the falling edge, and the rail then has 8 time constants for the next
+* level before the word line rises. Every trial writes the complement of what the cell holds, so a
+* failed trial leaves the cell ready for the next trial in the same direction and no restoring
+* write is needed.
 let i = 0
 while i < ncell * alive
   let r = rows[i]
@@ -234,7 +235,7 @@ while i < ncell * alive
     end
     if n > 0
       alter vwl dc = $&level
-      let tset = tr0 + n * tcyc + 0.4n - 1p
+      let tset = tr0 + n * tcyc - 1n - 1p
       delete all
       stop when time > $&tset
       resume
@@ -256,7 +257,6 @@ while i < ncell * alive
     let b2 = (floor(r / 4) - 2 * floor(r / 8)) * vddv
     let b3 = floor(r / 8) * vddv
     let vd = d * vddv
-    let togv = vddv - togv
     alter vrow0 dc = $&b0
     alter vrow1 dc = $&b1
     alter vrow2 dc = $&b2
@@ -264,7 +264,6 @@ while i < ncell * alive
     alter vwd dc = $&vd
     alter vwr dc = $&vddv
     alter vacc dc = $&vddv
-    alter vtog dc = $&togv
 
     * judge it on the storage node, then idle
     let tjudge = tr0 + n * tcyc + 12n - 1p
@@ -318,13 +317,12 @@ while j < nread * alive
   let s = 0
   while s < 2
     alter vwl dc = $&vddv
-    let tset = tr0 + n * tcyc + 0.4n - 1p
+    let tset = tr0 + n * tcyc - 1n - 1p
     delete all
     stop when time > $&tset
     resume
     let alive = alive * (time[length(time) - 1] gt tset - 1p)
     let vd = s * vddv
-    let togv = vddv - togv
     alter vrow0 dc = 0
     alter vrow1 dc = 0
     alter vrow2 dc = 0
@@ -332,7 +330,6 @@ while j < nread * alive
     alter vwd dc = $&vd
     alter vwr dc = $&vddv
     alter vacc dc = $&vddv
-    alter vtog dc = $&togv
     let tjudge = tr0 + n * tcyc + 12n - 1p
     delete all
     stop when time > $&tjudge
@@ -345,15 +342,13 @@ while j < nread * alive
     let n = n + 1
 
     * the read
-    let tset = tr0 + n * tcyc + 0.4n - 1p
+    let tset = tr0 + n * tcyc - 1n - 1p
     delete all
     stop when time > $&tset
     resume
     let alive = alive * (time[length(time) - 1] gt tset - 1p)
     let tread = tr0 + n * tcyc
-    let togv = vddv - togv
     alter vacc dc = $&vddv
-    alter vtog dc = $&togv
     let tjudge = tr0 + n * tcyc + 12n - 1p
     delete all
     stop when time > $&tjudge

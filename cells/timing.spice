@@ -1,36 +1,17 @@
 * timing
-.subckt timing clk tog acc wr pre_n wlen we_p sae vddwl vdd vss
+.subckt timing clk acc wr pre_n wlen we_p sae open open_n clk_n vddwl vdd vss
 
-* access latch, holds the last tog while clk is high
-* tog flips with the controller's other outputs at the start of an access, so a new access shows
-* as tog against its held copy. The word line then waits for the same bridge and buffer delay as
-* row, column and data, at every corner, and an idle cycle toggles nothing past this latch.
-xckn clk_n clk vss vss sg13_lv_nmos w=0.30u l=0.13u      ; local clock complement, two gates
-xckp clk_n clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u      ; twice the NMOS
-xtgn tog clk_n held vss sg13_lv_nmos w=0.30u l=0.13u     ; transparent while clk is low
-xtgp tog clk held vdd sg13_lv_pmos w=0.30u l=0.13u       ; transparent while clk is low
-xhbn held_n held vss vss sg13_lv_nmos w=0.30u l=0.13u    ; latch inverter
-xhbp held_n held vdd vdd sg13_lv_pmos w=0.60u l=0.13u    ; twice the NMOS
-xkfn held_f held_n vss vss sg13_lv_nmos w=0.15u l=0.13u  ; weak feedback, overridden by the transmission gate
-xkfp held_f held_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; weak feedback
-xkgn held_f clk held vss sg13_lv_nmos w=0.15u l=0.13u    ; feedback closed while clk is high
-xkgp held_f clk_n held vdd sg13_lv_pmos w=0.15u l=0.13u  ; feedback closed while clk is high
+* new access at the rising edge of clk while the latched acc is high
+* acc comes from a port latch that closes right after the edge, so it is settled when clk rises and
+* the access starts from the clock alone. An idle cycle toggles nothing past this gate.
+xnwa new_n clk nwm vss sg13_lv_nmos w=0.60u l=0.13u    ; NAND2, clk nearest the output for the fast edge
+xnwb nwm acc vss vss sg13_lv_nmos w=0.60u l=0.13u      ; NAND2, two in series
+xnpa new_n clk vdd vdd sg13_lv_pmos w=0.45u l=0.13u    ; parallel pull-up
+xnpb new_n acc vdd vdd sg13_lv_pmos w=0.45u l=0.13u    ; parallel pull-up
+xnwn new new_n vss vss sg13_lv_nmos w=0.60u l=0.13u    ; new access, drives precharge, enable and the two latch-enable NOR gates, about 15 fF
+xnwp new new_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u    ; twice the NMOS
 
-* new access, tog differs from its held copy
-xtin tog_n tog vss vss sg13_lv_nmos w=0.30u l=0.13u      ; local complement
-xtip tog_n tog vdd vdd sg13_lv_pmos w=0.60u l=0.13u      ; twice the NMOS
-xxna same tog xa1 vss sg13_lv_nmos w=0.60u l=0.13u       ; XNOR as AOI22, pulls low when tog and held differ
-xxnb xa1 held_n vss vss sg13_lv_nmos w=0.60u l=0.13u     ; two in series
-xxnc same tog_n xa2 vss sg13_lv_nmos w=0.60u l=0.13u     ; other half of the AOI22
-xxnd xa2 held vss vss sg13_lv_nmos w=0.60u l=0.13u       ; two in series
-xxpa xp1 tog vdd vdd sg13_lv_pmos w=1.20u l=0.13u        ; pull-up pair, tog or held_n
-xxpb xp1 held_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u     ; two in series with the next pair
-xxpc same tog_n xp1 vdd sg13_lv_pmos w=1.20u l=0.13u     ; pull-up pair, tog_n or held
-xxpd same held xp1 vdd sg13_lv_pmos w=1.20u l=0.13u      ; two in series with the first pair
-xnwn new same vss vss sg13_lv_nmos w=0.30u l=0.13u       ; new access, drives precharge and enable
-xnwp new same vdd vdd sg13_lv_pmos w=0.60u l=0.13u       ; twice the NMOS
-
-* enable delay, covers predecode, column select and data at ff_hot
+* enable delay, keeps the word line behind the precharge release
 xe1n e1 new vss vss sg13_lv_nmos w=0.30u l=0.13u         ; about 30 ps a stage at tt
 xe1p e1 new vdd vdd sg13_lv_pmos w=0.60u l=0.13u         ; twice the NMOS
 xe2n newd e1 vss vss sg13_lv_nmos w=0.30u l=0.13u        ; as xe1n
@@ -119,4 +100,29 @@ xsb1n sae_b sae_i vss vss sg13_lv_nmos w=0.60u l=0.13u ; buffer stage one
 xsb1p sae_b sae_i vdd vdd sg13_lv_pmos w=1.20u l=0.13u ; twice the NMOS
 xsb2n sae sae_b vss vss sg13_lv_nmos w=2.00u l=0.13u   ; drives eight sense amplifiers and latches
 xsb2p sae sae_b vdd vdd sg13_lv_pmos w=4.00u l=0.13u   ; twice the NMOS
+
+* clock complement for the acc latch, which closes at every rising edge
+xckn clk_n clk vss vss sg13_lv_nmos w=0.30u l=0.13u     ; one latch's gates and 10 fF of wire, about 12 fF
+xckp clk_n clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u     ; twice the NMOS
+
+* data latch enable, open while new, wlen and we_p are all low
+* The row, column, data and wr latches close only for an access and reopen after the word-line
+* enable and the write pulse have fallen, so a port change right after the falling edge cannot
+* reach a running write. In an idle cycle they stay open and their enable does not toggle, so the
+* clock drives only the acc latch. open and open_n come from two NOR gates
+* side by side, so that both halves of every latch input gate close soon after new rises.
+xopa open new vss vss sg13_lv_nmos w=1.00u l=0.13u     ; NOR3, closes 15 latches' NMOS gates and 20 fF of wire, about 30 fF
+xopb open wlen vss vss sg13_lv_nmos w=1.00u l=0.13u    ; NOR3, parallel pull-down
+xopc open we_p vss vss sg13_lv_nmos w=1.00u l=0.13u    ; NOR3, parallel pull-down
+xoppa op1 new vdd vdd sg13_lv_pmos w=2.00u l=0.13u     ; NOR3, three PMOS in series, the reopening is not timed
+xoppb op2 wlen op1 vdd sg13_lv_pmos w=2.00u l=0.13u    ; NOR3, three PMOS in series
+xoppc open we_p op2 vdd sg13_lv_pmos w=2.00u l=0.13u   ; NOR3, we_p falls last so it sits nearest the output
+xoma opm new vss vss sg13_lv_nmos w=0.60u l=0.13u      ; NOR3 for open_n, drives one inverter of 4.5 um
+xomb opm wlen vss vss sg13_lv_nmos w=0.60u l=0.13u     ; NOR3, parallel pull-down
+xomc opm we_p vss vss sg13_lv_nmos w=0.60u l=0.13u     ; NOR3, parallel pull-down
+xompa om1 new vdd vdd sg13_lv_pmos w=1.20u l=0.13u     ; NOR3, three PMOS in series
+xompb om2 wlen om1 vdd sg13_lv_pmos w=1.20u l=0.13u    ; NOR3, three PMOS in series
+xompc opm we_p om2 vdd sg13_lv_pmos w=1.20u l=0.13u    ; NOR3, as xoppc
+xobn open_n opm vss vss sg13_lv_nmos w=1.50u l=0.13u   ; 15 latches' PMOS gates and 20 fF of wire, about 38 fF, closes with open
+xobp open_n opm vdd vdd sg13_lv_pmos w=3.00u l=0.13u   ; twice the NMOS
 .ends timing

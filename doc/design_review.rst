@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked cases through it by hand, and a
 second reading of the plan added three cases (R1 to R3). After the first cut a second round read its
-netlists and the revised plan (DR9 to DR18). Each finding is kept here with the test or run that
+netlists and the revised plan (DR9 to DR18), and a third round read the landed macro and its CI
+(DR19 to DR27). Each finding is kept here with the test or run that
 covers it. A finding that no run covers yet is marked pending, and its row is in signoff/pending.
 Figures are from the schematic periphery with the drawn cell, precharge and array extracted, and
 name their run in the README's table of results.
@@ -21,13 +22,13 @@ name their run in the README's table of results.
      - Two steps of 27.5 mV, 3 mV of pulse droop and 2.6 mV of settling residue add up to more
        than the 55 mV window, so a threshold just under code 0 can lock code 2.
      - serious
-     - Steps of 25 +- 1 mV, residue under 0.5 mV before a trial (N_SETTLE of 60 cycles, at least
-       the measured settling to 0.5 mV), and a sweep that forces the rail through 1 kOhm with the
-       10 pF in place. Thresholds and the locked level are both the rail just before the pulse.
+     - Steps of 25 +- 1 mV, residue under a tenth of a step before a trial (N_SETTLE of 40 cycles,
+       at least the measured settling to 2.5 mV), and a sweep on the regulated rail itself.
+       Thresholds and the locked level are both the rail just before the pulse.
      - reg_step prints every step and ``t_settle_fine_ns``; the macro bench prints
        ``wl_margin_mv``. Every step lies between 18.8 and 25.5 mV at the five corners, and the
-       residue falls under 0.5 mV within 469.6 ns (fs_hot), inside N_SETTLE. The 25 +- 1 mV step
-       budget was replaced by DR16.
+       residue falls under 2.5 mV within 364.9 ns at ss_hot, the slowest corner
+       (``t_settle_tenth_ns``), inside N_SETTLE. The 25 +- 1 mV step budget was replaced by DR16.
    * - DR2
      - A plain 5T OTA loop cannot reach 50 degrees without losing step accuracy.
      - serious
@@ -39,8 +40,9 @@ name their run in the README's table of results.
      - A sweep that starts a level with the cell already holding the first write's value reports
        the lower direction.
      - serious
-     - Every level starts with each cell holding P, so the trial's ~P and P writes flip every cell
-       both ways. After a level that fails, P is written back at the locked level before the next.
+     - Every level starts with each cell holding P, so its ~P and P writes flip every cell both
+       ways. After a level that fails, the next levels lie above it, where a cell left holding ~P is
+       tested in its failing direction by the P write and its other direction passed lower down.
        A threshold is the lowest level from which every higher level passes.
      - tests/test_sweep_asym.py (a cell made asymmetric by a series gate source in both signs, the
        answer is the higher direction), and the count of cells that pass, fail and pass again
@@ -49,8 +51,8 @@ name their run in the README's table of results.
      - The search starting before the rail is up raises CAL_ERR on a good cell, and cells left
        holding ~P let a trial pass wrongly.
      - serious
-     - N_START of 128 cycles, read-back of the initial pattern with one retry, RST_N low for 1 us
-       after the ramp.
+     - RST_N low for 1 us after the ramp while the regulator starts (N_START is now 4 cycles),
+       read-back of the initial pattern with one retry.
      - The controller testbench (a rail that comes up 125 cycles late, retry cases), the logic
        bench over threshold maps (a rail that rises from 0 after reset, and one that starts 100
        cycles late: CAL_ERR for a cell that needs 948 mV, a lock after the retry for one that
@@ -116,8 +118,9 @@ name their run in the README's table of results.
    * - DR13
      - WLEN and WE_P were not interlocked with column select and data at ff_hot.
      - serious
-     - The controller's tog output leaves with row, column and data through the same bridge and
-       buffer, and the timing block starts an access when tog differs from its latched copy.
+     - First fixed with a tog output from the controller. Since DR20 and DR27 every access input
+       passes a latch in the periphery that closes at the rising edge, so row, column and data are
+       settled before the edge that starts the access.
      - The project row input_interlock (``macro.interlock_margin_ps``, enable after the last of
        column select and data, at least 50 ps) at every corner: 213 to 509 ps in the clean-clone CI of
        bc7cc41, 211 ps at the ff_passive_wcs crossing. The row address is held in
@@ -135,9 +138,8 @@ name their run in the README's table of results.
      - serious
      - An idle cycle no longer toggles the timing block, the operating point skips gmin stepping,
        the user test is one pass of P and ~P, and the sweep scans only inside the search's bracket.
-       N_SETTLE stays at 60 cycles, because the slowest settling to 0.5 mV is 469.6 ns (fs_hot).
-     - The CPU time that every macro run prints: 1245 to 3955 s a run with mismatch and 902 s
-       without in the clean-clone CI of bc7cc41. Pending (macro_budget).
+       DR21 carries it on.
+     - See DR21.
    * - DR16
      - Loop gain of 40 dB and steps of 25 +- 1 mV are out of reach for a 5T OTA.
      - serious
@@ -154,16 +156,82 @@ name their run in the README's table of results.
        regenerative time constant is about 25 ps, which the charge error control does not see
        (chgtol is 20 times a storage node's charge), a Newton attempt that diverges, and retries
        that start from the diverged iterate because the kit's OSDI devices have no prediction step.
-     - A step guard in the macro bench (an XSPICE oscillator that senses the word line) bounds the
-       step to about 50 ps while a word line is high, with chgtol back at 1e-14. function at every
-       corner with mismatch: 0 bit errors in all ten runs of the clean-clone CI of bc7cc41, and
-       every macro run finished: met.
+     - function at every corner with mismatch: 0 bit errors in all ten runs of the clean-clone CI
+       of bc7cc41, every run finished. The step guard credited for it turned out to fire only in a
+       run's first microsecond and was removed. With the port latches of DR20 the mismatch runs stop
+       again, now at clock edges with the circuit quiet, and the cause is not found: pending
+       (signoff/pending, function).
    * - DR18
      - A correct lock at code 0 could score below 10 mV through the sweep's quantization.
      - moderate
      - A lock at code 0 is judged at the measured code-0 level itself, and where every cell passes
        there the threshold counts as below the lowest code.
      - tests/test_macro_post.py, test_margin_quantized_at_code0 (0.634 V lock and level, 35 mV).
+   * - DR19
+     - One pass width cannot keep the pass gate inside the OTA's window at every corner: ff_hot
+       needs 0.743 V with 8 um, ss_cold runs out of headroom with 4 um.
+     - serious
+     - A pass graded in segments, the number on chosen once before the search from the pass gate's
+       position against the mirror's balance point.
+     - Open: the regulator's window is the next part of the work (signoff/pending, regulator_window,
+       cal_margin and reg_level). reg_step at ss_hot, the new corner, gives 16.0 mV of level error.
+   * - DR20
+     - A user read waited for tog, a controller output that the routed controller drives up to 1.15
+       ns after CLK.
+     - serious
+     - ADDR, DIN, WE and EN are latched in the periphery (port_latch, transparent in the low phase),
+       behind a mux (in_mux) that takes the controller's outputs until CAL_DONE. The controller's
+       outputs are constrained from the CLK pin and carry their routed delays into the macro bench.
+     - read_access at ss_cold sample 2: 1.98 ns (macro bench, schematic periphery, extracted cell);
+       the other ss_cold and ss_hot runs stop (signoff/pending, read_access). The port bench gives
+       the pin setup and hold at every corner (doc/datasheet.md).
+   * - DR21
+     - 550 idle and 50 access cycles a macro run, 13 to 17.5 CPU minutes even with shorter waits.
+     - serious
+     - N_START of 4 cycles, N_SETTLE of 40, one ~P and P pair a sweep level in a coarse-then-fine
+       scan, the other rows' final decoder gates as gate loads, port latches that close only for an
+       access, and the CPU time of each phase printed.
+     - A search over one row is 248 cycles. CPU: 645 s at tt without mismatch and 853 s with
+       mismatch (ss_cold sample 2, search 613 s, sweep 198 s) with eight runs on the machine, over
+       the 600 s budgeted (signoff/pending, macro_budget).
+   * - DR22
+     - The model's mean is compared with the mean of 12 swept cells, which hides an error in sigma.
+     - serious
+     - Predict each swept cell from its drawn shifts and print the errors cell by cell.
+     - Open: signoff/pending, model_cell_by_cell.
+   * - DR23
+     - The failing-bit count uses nominal levels and a fresh cell's chance of failing at the lock.
+     - moderate
+     - Measured levels, instances drawn cell by cell, the CAL_ERR rate printed.
+     - Open: signoff/pending, fail_bits_64k_sf_cold.
+   * - DR24
+     - tests/test_plots.py skipped itself in CI because matplotlib was not installed.
+     - minor
+     - scripts/setup.sh installs matplotlib, and the test imports it without a skip.
+     - tests/test_plots.py, test_draws_every_plot, in every CI run.
+   * - DR25
+     - Model runs of 20 to 25 CPU minutes hit the bench's 30-minute limit on a busy machine.
+     - serious
+     - Every bench's limit at least three times its slowest run: macro 50 minutes, model 80.
+     - The CPU time that every macro and model run prints; the model's own budget is open
+       (signoff/pending, model_budget).
+   * - DR26
+     - A segment switch in use moves the level, and a VDD detector cannot choose the state.
+     - serious
+     - The state chosen once on a settled rail before the search and held until reset.
+     - Open with DR19 (signoff/pending, regulator_window).
+   * - DR27
+     - Search outputs that leave after tog start a write on the old column, CAL_DONE reaches the mux
+       mid-cycle, and a user write could see the port change while its word line runs on.
+     - serious
+     - tog is gone: every access input passes a latch closed at the rising edge. The row, column,
+       data and wr latches reopen only after WLEN and WE_P have fallen (NOR of new, WLEN and WE_P),
+       and CAL_DONE passes the same latch and rises in an idle cycle.
+     - The macro bench prints the setup and hold of every search output and of the user path and
+       the latches' reopening after the write: at ss_cold sample 2, setup 8.3 ns and hold 1.07 ns for
+       the search outputs, reopening 360 ps after the later of WLEN and WE_P. The port bench moves ADDR0
+       and DIN exactly at the falling edge of a write without corrupting either cell at all five
+       corners.
    * - R1
      - No row checks the absolute level of VDD_WL, so a regulator that cannot bring code 0 below
        0.75 V at ff_hot still passes cal_margin while the real margin is 100 mV.

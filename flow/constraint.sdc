@@ -21,22 +21,27 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 set_max_fanout 8 [current_design]
 
-# Port budgets from the mean clock arrival at the registers
+# Input budgets from the mean clock arrival at the registers
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set control [get_ports {rst_n addr[*] din[*] we en ext_wl scope_lo[*] scope_hi[*]}]
+set control [get_ports {rst_n ext_wl scope_lo[*] scope_hi[*]}]
 set read_data [get_ports {rdata[*]}]
 
 set_input_delay {*}$outside -max 2.0 $control
 set_input_delay {*}$outside -min 0.0 $control
 
-# Read data returns in the same cycle. The outputs have 1.0 ns and the read path (decode, bit-line
-# split, sense and latch) 2.5 ns at 85 C, so rdata is valid 3.5 ns after the clock.
+# rdata is valid 3.5 ns after the rising edge of CLK that starts the read, the read access limit,
+# and changes no earlier than that edge. Counting both from the mean clock arrival only adds margin.
 set_input_delay {*}$outside -max 3.5 $read_data
 set_input_delay {*}$outside -min 0.0 $read_data
 
-set_output_delay {*}$outside -max [expr {$clk_period - 1.0}] [all_outputs]
-set_output_delay {*}$outside -min 0.0 [all_outputs]
+# Output budgets from the CLK pin
+# The periphery latches every output in a latch that closes on the rising edge of CLK itself, so
+# these delays take no credit for the clock tree. An output must reach the latch within 8.0 ns,
+# which leaves room for the io buffer, the mux and the latch setup, and must not change within
+# 0.3 ns, while the latch is closing.
+set_output_delay -clock clk -max [expr {$clk_period - 8.0}] [all_outputs]
+set_output_delay -clock clk -min -0.3 [all_outputs]
 
 # Reset release
 # rst_n is asynchronous and enters through its own two-stage synchroniser, so its release is

@@ -49,4 +49,19 @@ puts $report [format "hold_slack_ns %.4f" [sta::time_sta_ui [sta::worst_slack_cm
 puts $report [format "die_area_um2 %.1f" [expr {[$die dx] * [$die dy] / $dbu / $dbu}]]
 puts $report [format "core_area_um2 %.1f" [expr {[$core dx] * [$core dy] / $dbu / $dbu}]]
 puts $report "cell_count $cells"
+
+# Record each output's worst arrival after the rising edge at the clk port
+# Only paths launched by clk count, so no path from an input port can set the figure.
+foreach port [all_outputs] {
+  set line "clock_to_output [get_full_name $port]"
+  foreach edge {rise fall} {
+    set ends [find_timing_paths -from [get_clocks clk] -${edge}_to $port -path_delay max]
+    if {[llength $ends] == 1} {
+      append line [format " %.4f" [sta::time_sta_ui [[lindex $ends 0] data_arrival_time]]]
+    } else {
+      append line " none"
+    }
+  }
+  puts $report $line
+}
 close $report

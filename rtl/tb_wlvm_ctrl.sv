@@ -4,36 +4,35 @@
 
 module tb_wlvm_ctrl;
 
-    localparam int N_START  = 128;
-    localparam int N_SETTLE = 60;
-    localparam int TIMEOUT  = 3000;
-    localparam int NONE     = -1;
+    localparam int N_START      = 4;
+    localparam int N_SETTLE     = 40;
+    localparam int RESET_CYCLES = 100;
+    localparam int TIMEOUT      = 3000;
+    localparam int NONE         = -1;
 
-    // Port pins
+    // Controller pins
     logic       clk = 1'b0;
     logic       rst_n;
-    logic [4:0] addr;
-    logic [7:0] din;
-    logic       we;
-    logic       en;
     logic       ext_wl;
     logic [3:0] scope_lo;
     logic [3:0] scope_hi;
     logic [7:0] rdata;
 
-    logic [33:0] in_vec;
-    logic [21:0] out_vec;
+    // User pins, which reach only the periphery
+    logic [4:0] addr;
+    logic [7:0] din;
+    logic       we;
+    logic       en;
+
+    logic [18:0] in_vec;
+    logic [20:0] out_vec;
 
     assign in_vec[0]     = clk;
     assign in_vec[1]     = rst_n;
-    assign in_vec[6:2]   = addr;
-    assign in_vec[14:7]  = din;
-    assign in_vec[15]    = we;
-    assign in_vec[16]    = en;
-    assign in_vec[17]    = ext_wl;
-    assign in_vec[21:18] = scope_lo;
-    assign in_vec[25:22] = scope_hi;
-    assign in_vec[33:26] = rdata;
+    assign in_vec[2]     = ext_wl;
+    assign in_vec[6:3]   = scope_lo;
+    assign in_vec[10:7]  = scope_hi;
+    assign in_vec[18:11] = rdata;
 
     wire [3:0] row      = out_vec[3:0];
     wire       col      = out_vec[4];
@@ -43,16 +42,13 @@ module tb_wlvm_ctrl;
     wire [3:0] code     = out_vec[18:15];
     wire       cal_done = out_vec[19];
     wire       cal_err  = out_vec[20];
-    wire       tog      = out_vec[21];
-    logic      tog_last = 1'b0;
 
     wlvm_cosim #(
         .N_START  (N_START),
         .N_SETTLE (N_SETTLE)
     ) dut (
-        .in_vec_hi (in_vec[33:32]),
-        .in_vec_lo (in_vec[31:0]),
-        .out_vec   (out_vec)
+        .in_vec  (in_vec),
+        .out_vec (out_vec)
     );
 
     always #5 clk = ~clk;
@@ -66,11 +62,22 @@ module tb_wlvm_ctrl;
     logic stored  [0:15][0:15];
     logic shadow  [0:15][0:15];
 
+    // Port latches and mux
+    logic       port_sel;
+    logic [3:0] port_row;
+    logic       port_col;
+    logic [7:0] port_wdata;
+    logic       port_wr;
+    logic       port_acc;
+
     // Rail model
+    // The rail comes up rail_start cycles after the run's power-up, which is also where reset
+    // falls, and follows a code change rail_lag cycles late.
     int rail_start;
     int rail_lag;
     int ext_level;
     int level;
+    int powered;
     int released;
     int code_age;
     int prev_code;
@@ -115,13 +122,30 @@ module tb_wlvm_ctrl;
         end
     endtask
 
-    // Model rail, array and monitors
+    // Model rail, periphery, array and monitors
     always @(posedge clk) begin
         logic [7:0] read_bits;
         logic       bit_p;
         int         c;
 
+        // Close the port latches on the values in front of the edge
+        port_sel = cal_done;
+        if (port_sel === 1'b1) begin
+            port_row   = addr[4:1];
+            port_col   = addr[0];
+            port_wdata = din;
+            port_wr    = we;
+            port_acc   = en;
+        end else begin
+            port_row   = row;
+            port_col   = col;
+            port_wdata = wdata;
+            port_wr    = wr;
+            port_acc   = acc;
+        end
+
         #1;
+        powered++;
         if (!rst_n) released = 0;
         else        released++;
 
@@ -133,36 +157,31 @@ module tb_wlvm_ctrl;
             code_age++;
         end
 
-        if (ext_wl)                           level = ext_level;
-        else if (!rst_n || released < rail_start) level = -1;
-        else if (code_age < rail_lag)         level = prev_code;
-        else                                  level = code;
+        if (ext_wl)                    level = ext_level;
+        else if (powered < rail_start) level = -1;
+        else if (code_age < rail_lag)  level = prev_code;
+        else                           level = code;
 
         if (checking && $isunknown(out_vec))
             fail($sformatf("unknown output %b", out_vec));
 
-        // Check that tog flips in every access cycle and in no other
-        if (checking && rst_n && tog !== (tog_last ^ acc))
-            fail($sformatf("tog %b after %b with acc %b", tog, tog_last, acc));
-        tog_last = tog;
-
-        // Check search accesses
-        if (rst_n && !cal_done && acc) begin
+        // Check search accesses as the periphery performs them
+        if (rst_n && port_sel !== 1'b1 && port_acc) begin
             search_accesses++;
-            bit_p = checker_bit(row, col);
-            if (!in_scope(row, scope_lo, scope_hi))
-                fail($sformatf("search access to row %0d outside scope", row));
-            if (code_age < N_SETTLE)
-                fail($sformatf("access %0d cycles after a code change", code_age));
-            if (wr && wdata !== {8{bit_p}} && wdata !== {8{~bit_p}})
-                fail($sformatf("search wrote %h to row %0d col %0d", wdata, row, col));
-            if (wr && wdata === {8{~bit_p}} && row == scope_lo && col == 1'b0) begin
+            bit_p = checker_bit(port_row, port_col);
+            if (!in_scope(port_row, scope_lo, scope_hi))
+                fail($sformatf("search access to row %0d outside scope", port_row));
+            if (code_age <= N_SETTLE)
+                fail($sformatf("access performed %0d cycles after a code change", code_age));
+            if (port_wr && port_wdata !== {8{bit_p}} && port_wdata !== {8{~bit_p}})
+                fail($sformatf("search wrote %h to row %0d col %0d", port_wdata, port_row, port_col));
+            if (port_wr && port_wdata === {8{~bit_p}} && port_row == scope_lo && port_col == 1'b0) begin
                 if (trials < 8) trial_code[trials] = code;
                 trials++;
             end
         end
 
-        // Check the lock
+        // Check the lock and the idle controller after it
         if (rst_n && cal_done && !done_seen) begin
             done_seen     = 1'b1;
             done_cycle    = released;
@@ -173,16 +192,18 @@ module tb_wlvm_ctrl;
             fail("cal_done fell");
         if (done_seen && rst_n && code !== done_code)
             fail($sformatf("code moved from %0d to %0d after cal_done", done_code, code));
+        if (done_seen && rst_n && (acc !== 1'b0 || wr !== 1'b0))
+            fail($sformatf("controller not idle after cal_done: acc %b wr %b", acc, wr));
 
         // Access the array
-        if (rst_n && acc) begin
+        if (port_acc === 1'b1) begin
             for (int b = 0; b < 8; b++) begin
-                c = 2 * b + col;
-                if (wr) write_cell(row, c, wdata[b]);
-                else    read_bits[b] = (level < x_below[row][c]) ? 1'bx : stored[row][c];
+                c = 2 * b + port_col;
+                if (port_wr) write_cell(port_row, c, port_wdata[b]);
+                else         read_bits[b] = (level < x_below[port_row][c]) ? 1'bx : stored[port_row][c];
             end
-            if (!wr) begin
-                #1;
+            if (!port_wr) begin
+                #2;
                 rdata = read_bits;
             end
         end
@@ -211,10 +232,17 @@ module tb_wlvm_ctrl;
                 flaky[r][c]   = 0;
                 stored[r][c]    = random_state ? ($urandom % 2) != 0 : ~checker_bit(r, c);
             end
-        rail_start = 100;
-        rail_lag   = 50;
+        rail_start = 60;
+        rail_lag   = 30;
         ext_level  = 15;
     endtask
+
+    // Cycles from release to cal_done
+    // Each initial write or retry takes a write, a read and a check cycle. Each trial takes its
+    // settling wait, four passes over the words and a check cycle after the last read.
+    function automatic int done_after(input int words, input int retries, input int trial_count);
+        return 2 + N_START + 3 * (words + retries) + trial_count * (N_SETTLE + 4 * words + 1) + N_SETTLE;
+    endfunction
 
     // Predict the search for the weakest threshold in scope
     int   predicted_code [0:7];
@@ -252,6 +280,7 @@ module tb_wlvm_ctrl;
     task automatic start_run(input int lo, input int hi, input logic external);
         @(negedge clk);
         rst_n    = 1'b0;
+        powered  = 0;
         noise    = 1'b0;
         scope_lo = lo;
         scope_hi = hi;
@@ -263,7 +292,7 @@ module tb_wlvm_ctrl;
         #0.5;
         if (code !== 4'd15 || cal_done !== 1'b0 || cal_err !== 1'b0 || acc !== 1'b0 || wr !== 1'b0)
             fail($sformatf("outputs not at reset values: %b", out_vec));
-        repeat (100) @(negedge clk);
+        repeat (RESET_CYCLES) @(negedge clk);
         trials          = 0;
         search_accesses = 0;
         done_seen       = 1'b0;
@@ -320,7 +349,7 @@ module tb_wlvm_ctrl;
         for (int i = 0; i < trials && i < 8; i++) trial_list = {trial_list, $sformatf(" %0d", trial_code[i])};
         if (case_errors == 0) passed++;
         else                  failed++;
-        $display("case %-26s %s  code %0d err %b done after %0d cycles, trials:%s",
+        $display("case %-30s %s  code %0d err %b done after %0d cycles, trials:%s",
                  name, case_errors == 0 ? "PASS" : "FAIL", code, cal_err, done_cycle, trial_list);
     endtask
 
@@ -351,9 +380,10 @@ module tb_wlvm_ctrl;
 
             @(posedge clk);
             #1;
-            if (row !== a[4:1] || col !== a[0] || acc !== e || wr !== (w & e) || (w && e && wdata !== d))
-                fail($sformatf("user port addr %0d we %b en %b gave row %0d col %b acc %b wr %b",
-                                a, w, e, row, col, acc, wr));
+            if (port_sel !== 1'b1 || port_row !== a[4:1] || port_col !== a[0] || port_acc !== e
+                || port_wr !== w || port_wdata !== d)
+                fail($sformatf("user port addr %0d we %b en %b latched select %b row %0d col %b acc %b wr %b",
+                                a, w, e, port_sel, port_row, port_col, port_acc, port_wr));
             if (w && e)
                 for (int b = 0; b < 8; b++) shadow[a[4:1]][2 * b + a[0]] = d[b];
 
@@ -388,7 +418,7 @@ module tb_wlvm_ctrl;
         // Normal searches over row 15
         setup_array(5, 0);
         thr10[15][4] = 6;
-        run_case("weakest at 6, lock 7", 15, 15, 0, 6, 7, 0, 466, 96);
+        run_case("weakest at 6, lock 7", 15, 15, 0, 6, 7, 0, done_after(2, 0, 4), 96);
 
         // Raise ext_wl after calibration
         case_errors = 0;
@@ -397,70 +427,82 @@ module tb_wlvm_ctrl;
         finish_case("ext_wl after calibration");
 
         setup_array(0, 0);
-        run_case("all at 0, lock 0", 15, 15, 0, 0, 0, 0, 466, 0);
+        run_case("all at 0, lock 0", 15, 15, 0, 0, 0, 0, done_after(2, 0, 4), 0);
 
         setup_array(14, 1);
         thr10[15][4] = 15;
-        run_case("weakest at 15", 15, 15, 0, 15, 15, 1, 534, 0);
+        run_case("weakest at 15", 15, 15, 0, 15, 15, 1, done_after(2, 0, 5), 0);
 
         setup_array(14, 0);
         thr01[15][4] = 3;
         thr10[15][4] = 16;
-        run_case("nothing passes", 15, 15, 0, 16, 15, 1, 534, 0);
+        run_case("nothing passes", 15, 15, 0, 16, 15, 1, done_after(2, 0, 5), 0);
 
         // Asymmetric cells
         setup_array(2, 0);
         thr01[15][4] = 3;
         thr10[15][4] = 9;
-        run_case("01 below 10, 10 first", 15, 15, 0, 9, 10, 0, 466, 0);
+        run_case("01 below 10, 10 first", 15, 15, 0, 9, 10, 0, done_after(2, 0, 4), 0);
 
         setup_array(2, 0);
         thr01[15][5] = 3;
         thr10[15][5] = 9;
-        run_case("01 below 10, 10 second", 15, 15, 0, 9, 10, 0, 466, 0);
+        run_case("01 below 10, 10 second", 15, 15, 0, 9, 10, 0, done_after(2, 0, 4), 0);
 
         setup_array(2, 0);
         thr01[15][4] = 9;
         thr10[15][4] = 3;
-        run_case("10 below 01", 15, 15, 0, 9, 10, 0, 466, 0);
+        run_case("10 below 01", 15, 15, 0, 9, 10, 0, done_after(2, 0, 4), 0);
+
+        // The last ~P read is compared while the P writes start
+        setup_array(2, 0);
+        thr01[15][1] = 9;
+        run_case("~P fails on the last word", 15, 15, 0, 9, 10, 0, done_after(2, 0, 4), 0);
 
         // Initial write retries
         setup_array(5, 0);
         thr01[15][0] = 6;
         flaky[15][2] = 1;
         flaky[15][3] = 1;
-        run_case("initial write fails once", 15, 15, 0, 6, 7, 0, 470, 0);
+        run_case("initial write fails once", 15, 15, 0, 6, 7, 0, done_after(2, 2, 4), 0);
 
         setup_array(5, 0);
         flaky[15][3] = 2;
-        run_case("initial write fails twice", 15, 15, 0, NONE, 15, 1, 2 + N_START + 2 + 4 + N_SETTLE, 0);
+        run_case("initial write fails twice", 15, 15, 0, NONE, 15, 1, 2 + N_START + 3 + 6 + N_SETTLE, 0);
 
         // Unknown read data
         setup_array(2, 0);
         x_below[15][9] = 5;
-        run_case("unknown read below 5", 15, 15, 0, 5, 6, 0, 466, 0);
+        run_case("unknown read below 5", 15, 15, 0, 5, 6, 0, done_after(2, 0, 4), 0);
 
-        // Rail still rising after release
+        // Rail coming up after release
+        // The periphery performs the first write at edge N_START + 3 after release, so a rail that
+        // comes up there is just in time and one that comes up a cycle later needs the retry.
         setup_array(5, 0);
         thr10[15][4] = 6;
-        rail_start = 125;
-        run_case("slow rail start", 15, 15, 0, 6, 7, 0, 466, 0);
+        rail_start = RESET_CYCLES + N_START + 3;
+        run_case("rail up at the first write", 15, 15, 0, 6, 7, 0, done_after(2, 0, 4), 0);
+
+        setup_array(5, 0);
+        thr10[15][4] = 6;
+        rail_start = RESET_CYCLES + N_START + 4;
+        run_case("rail up after the first write", 15, 15, 0, 6, 7, 0, done_after(2, 1, 4), 0);
 
         // Scopes
         setup_array(11, 1);
         thr10[3][11] = 12;
-        run_case("whole array", 0, 15, 0, 12, 13, 0, 2 + N_START + 64 + 4 * (N_SETTLE + 128) + N_SETTLE, 64);
+        run_case("whole array", 0, 15, 0, 12, 13, 0, done_after(32, 0, 4), 64);
 
         setup_array(4, 0);
         thr01[2][6] = 14;
         thr10[12][1] = 14;
         thr01[7][8] = 5;
-        run_case("weak cells outside scope", 4, 9, 0, 5, 6, 0, 2 + N_START + 24 + 4 * (N_SETTLE + 48) + N_SETTLE, 0);
+        run_case("weak cells outside scope", 4, 9, 0, 5, 6, 0, done_after(12, 0, 4), 0);
 
         setup_array(3, 0);
         thr10[8][3] = 12;
         thr01[0][3] = 4;
-        run_case("scope wraps past 15", 14, 1, 0, 4, 5, 0, 2 + N_START + 16 + 4 * (N_SETTLE + 32) + N_SETTLE, 0);
+        run_case("scope wraps past 15", 14, 1, 0, 4, 5, 0, done_after(8, 0, 4), 0);
 
         // Bypass
         setup_array(15, 0);
@@ -471,7 +513,7 @@ module tb_wlvm_ctrl;
         setup_array(5, 0);
         thr10[15][4] = 6;
         start_run(15, 15, 0);
-        repeat (198) @(posedge clk);
+        repeat (104) @(posedge clk);
         #3;
         if (acc !== 1'b1) fail("reset does not fall inside an access");
         rst_n = 1'b0;
@@ -480,7 +522,7 @@ module tb_wlvm_ctrl;
             fail($sformatf("asynchronous reset gave %b", out_vec));
         done_cycle = 0;
         finish_case("reset during a trial");
-        run_case("search after that reset", 15, 15, 0, 6, 7, 0, 466, 0);
+        run_case("search after that reset", 15, 15, 0, 6, 7, 0, done_after(2, 0, 4), 0);
 
         // Every outcome of the search
         for (int weakest = 0; weakest <= 16; weakest++) begin
@@ -496,7 +538,7 @@ module tb_wlvm_ctrl;
             end
             run_case($sformatf("sweep, weakest at %0d", weakest), 15, 15, 0, weakest,
                      predicted_lock, predicted_err,
-                     2 + N_START + 4 + predicted_trials * (N_SETTLE + 8) + N_SETTLE, 0);
+                     done_after(2, 0, predicted_trials), 0);
         end
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -4,44 +4,49 @@
 
 module tb_wlvm_maps;
 
-    localparam int  N_START     = 128;
-    localparam int  N_SETTLE    = 60;
+    localparam int  N_START     = 4;
+    localparam int  N_SETTLE    = 40;
     localparam int  MAX_MAPS    = 512;
     localparam int  MAP_WORDS   = 512;
     localparam int  TIMEOUT     = 4000;
-    localparam int  RESET_HOLD  = 8;
+    localparam int  RESET_HOLD  = 100;
     localparam int  USER_OPS    = 24;
     localparam real PERIOD_NS   = 10.0;
-    localparam real TAU_NS      = 100.0;
     localparam real BASE_MV     = 600.0;
     localparam real STEP_MV     = 25.0;
     localparam real TOP_MV      = 975.0;
     localparam real PIN_MV      = 1000.0;
 
+    // The rail follows each code with a 70 ns time constant, which brings the search's largest
+    // step (code 15 to 7, 200 mV) within 0.6 mV by the first access after the N_SETTLE wait.
+    localparam real TAU_NS      = 70.0;
+
     // The maps give thresholds in whole millivolts and none on a level, so a residue under 1 mV
     // cannot change a write.
     localparam real RESIDUE_MV  = 1.0;
 
-    // The regulator starts pulling up 30 cycles after release, which brings the rail to within
-    // 1 mV of code 15 at about 0.99 us, inside the 128-cycle start wait.
-    localparam int  START_DELAY = 30;
+    // The regulator starts with reset, which is held for 1 us, so the rail is settled at code 15
+    // long before release.
+    localparam int  START_EARLY = RESET_HOLD;
 
-    // Port pins
+    // Controller pins
     logic       clk = 1'b0;
     logic       rst_n;
-    logic [4:0] addr;
-    logic [7:0] din;
-    logic       we;
-    logic       en;
     logic       ext_wl;
     logic [3:0] scope_lo;
     logic [3:0] scope_hi;
     logic [7:0] rdata;
 
-    logic [33:0] in_vec;
-    logic [21:0] out_vec;
+    // User pins, which reach only the periphery
+    logic [4:0] addr;
+    logic [7:0] din;
+    logic       we;
+    logic       en;
 
-    assign in_vec = {rdata, scope_hi, scope_lo, ext_wl, en, we, din, addr, rst_n, clk};
+    logic [18:0] in_vec;
+    logic [20:0] out_vec;
+
+    assign in_vec = {rdata, scope_hi, scope_lo, ext_wl, rst_n, clk};
 
     wire [3:0] row      = out_vec[3:0];
     wire       col      = out_vec[4];
@@ -51,15 +56,13 @@ module tb_wlvm_maps;
     wire [3:0] code     = out_vec[18:15];
     wire       cal_done = out_vec[19];
     wire       cal_err  = out_vec[20];
-    wire       tog      = out_vec[21];
 
     wlvm_cosim #(
         .N_START  (N_START),
         .N_SETTLE (N_SETTLE)
     ) dut (
-        .in_vec_hi (in_vec[33:32]),
-        .in_vec_lo (in_vec[31:0]),
-        .out_vec   (out_vec)
+        .in_vec  (in_vec),
+        .out_vec (out_vec)
     );
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -76,13 +79,22 @@ module tb_wlvm_maps;
     logic q      [0:15][0:15];
     logic shadow [0:15][0:15];
 
+    // Port latches and mux
+    logic       port_sel;
+    logic [3:0] port_row;
+    logic       port_col;
+    logic [7:0] port_wdata;
+    logic       port_wr;
+    logic       port_acc;
+
     // Rail model
     real  rail;
     real  target_last;
     real  alpha;
     bit   regulator_on;
     bit   powering_up;
-    int   start_delay;
+    int   powered;
+    int   start_cycle;
 
     // Bench counts
     int checks;
@@ -98,10 +110,10 @@ module tb_wlvm_maps;
     int   done_cycle;
     logic [3:0] done_code;
     logic done_err;
-    logic tog_last;
     bit   noise;
     int   run_lo;
     int   run_hi;
+    real  release_rail;
     real  first_init_rail;
     real  retry_rail;
     int   init_writes;
@@ -109,13 +121,12 @@ module tb_wlvm_maps;
 
     // Monitor findings, each the first message of its kind in a run
     string found_unknown;
-    string found_tog;
     string found_scope;
     string found_data;
     string found_unsettled;
     string found_moved;
     string found_port;
-    string found_unrequested;
+    string found_busy;
     string found_refused;
     string found_read;
 
@@ -157,7 +168,7 @@ module tb_wlvm_maps;
         if (q[r][c] !== value && rail >= thr[r][c][value]) q[r][c] = value;
     endtask
 
-    // Step rail, monitor and array each cycle
+    // Step rail, periphery, monitors and array each cycle
     always @(posedge clk) begin
         logic [4:0] addr_edge;
         logic [7:0] din_edge;
@@ -168,16 +179,32 @@ module tb_wlvm_maps;
         real        target;
         int         c;
 
+        // Close the port latches on the values in front of the edge
         addr_edge = addr;
         din_edge  = din;
         we_edge   = we;
         en_edge   = en;
+        port_sel  = cal_done;
+        if (port_sel === 1'b1) begin
+            port_row   = addr_edge[4:1];
+            port_col   = addr_edge[0];
+            port_wdata = din_edge;
+            port_wr    = we_edge;
+            port_acc   = en_edge;
+        end else begin
+            port_row   = row;
+            port_col   = col;
+            port_wdata = wdata;
+            port_wr    = wr;
+            port_acc   = acc;
+        end
         #1;
 
         // Move the rail toward the level of the last cycle
+        powered++;
         if (!rst_n) since_release = 0;
         else        since_release++;
-        if (powering_up && rst_n && since_release >= start_delay) begin
+        if (powering_up && powered >= start_cycle) begin
             regulator_on = 1'b1;
             powering_up  = 1'b0;
         end
@@ -189,29 +216,25 @@ module tb_wlvm_maps;
             target = regulator_on ? level_mv(code) : 0.0;
         end
         target_last = target;
+        if (rst_n && since_release == 1) release_rail = rail;
 
-        if (rst_n) begin
-            if ($isunknown(out_vec)) note(found_unknown, $sformatf("unknown output %b", out_vec));
-            if (tog !== (tog_last ^ acc))
-                note(found_tog, $sformatf("tog %b after %b with acc %b", tog, tog_last, acc));
-        end
-        tog_last = tog;
+        if (rst_n && $isunknown(out_vec)) note(found_unknown, $sformatf("unknown output %b", out_vec));
 
-        // Check search accesses
-        if (rst_n && !cal_done && acc === 1'b1) begin
+        // Check search accesses as the periphery performs them
+        if (rst_n && port_sel !== 1'b1 && port_acc === 1'b1) begin
             search_accesses++;
-            pattern_bit = checker_bit(row, col);
-            if (!in_scope(row))
-                note(found_scope, $sformatf("search access to row %0d", row));
-            if (wr && wdata !== {8{pattern_bit}} && wdata !== {8{~pattern_bit}})
-                note(found_data, $sformatf("search wrote %h to row %0d col %0d", wdata, row, col));
+            pattern_bit = checker_bit(port_row, port_col);
+            if (!in_scope(port_row))
+                note(found_scope, $sformatf("search access to row %0d", port_row));
+            if (port_wr && port_wdata !== {8{pattern_bit}} && port_wdata !== {8{~pattern_bit}})
+                note(found_data, $sformatf("search wrote %h to row %0d col %0d", port_wdata, port_row, port_col));
             if (ext_wl !== 1'b1 && (rail - level_mv(code) >= RESIDUE_MV || level_mv(code) - rail >= RESIDUE_MV))
                 note(found_unsettled, $sformatf("access on a rail of %.2f mV at code %0d", rail, code));
-            if (wr && wdata === {8{~pattern_bit}} && row == run_lo && col == 1'b0) begin
+            if (port_wr && port_wdata === {8{~pattern_bit}} && port_row == run_lo && port_col == 1'b0) begin
                 if (trials < 8) trial_code[trials] = code;
                 trials++;
             end
-            if (wr && trials == 0 && row == run_lo && col == 1'b0) begin
+            if (port_wr && trials == 0 && port_row == run_lo && port_col == 1'b0) begin
                 if (init_writes == 0) begin
                     first_init_rail  = rail;
                     first_init_cycle = since_release;
@@ -222,7 +245,7 @@ module tb_wlvm_maps;
             end
         end
 
-        // Check the port after the lock
+        // Check the lock, the idle controller and the user port after it
         if (rst_n && cal_done === 1'b1) begin
             if (!done_seen) begin
                 done_seen  = 1'b1;
@@ -233,27 +256,27 @@ module tb_wlvm_maps;
                 if (code !== done_code || cal_err !== done_err)
                     note(found_moved, $sformatf("code %0d err %b after a lock at %0d err %b",
                                                 code, cal_err, done_code, done_err));
-                if (acc !== en_edge || wr !== (we_edge & en_edge)
-                    || (en_edge && (row !== addr_edge[4:1] || col !== addr_edge[0]))
-                    || (we_edge && en_edge && wdata !== din_edge))
-                    note(found_port, $sformatf("pins addr %0d din %h we %b en %b gave row %0d col %b wdata %h wr %b acc %b",
-                                               addr_edge, din_edge, we_edge, en_edge, row, col, wdata, wr, acc));
-                if (wr === 1'b1 && acc === 1'b1 && !(we_edge && en_edge))
-                    note(found_unrequested, $sformatf("write to row %0d col %b without a user request", row, col));
+                if (acc !== 1'b0 || wr !== 1'b0)
+                    note(found_busy, $sformatf("controller acc %b wr %b after CAL_DONE", acc, wr));
+                if (port_sel !== 1'b1 || port_acc !== en_edge || port_wr !== we_edge || port_row !== addr_edge[4:1]
+                    || port_col !== addr_edge[0] || port_wdata !== din_edge)
+                    note(found_port, $sformatf("pins addr %0d din %h we %b en %b latched as select %b row %0d col %b wdata %h wr %b acc %b",
+                                               addr_edge, din_edge, we_edge, en_edge, port_sel, port_row,
+                                               port_col, port_wdata, port_wr, port_acc));
             end
         end
         if (rst_n && done_seen && cal_done !== 1'b1)
             note(found_moved, "cal_done fell");
 
         // Access the array
-        if (rst_n && acc === 1'b1) begin
+        if (port_acc === 1'b1) begin
             for (int b = 0; b < 8; b++) begin
-                c = 2 * b + col;
-                if (wr) write_cell(row, c, wdata[b]);
-                else    read_bits[b] = (rail < unknown_below[row][c]) ? 1'bx : q[row][c];
+                c = 2 * b + port_col;
+                if (port_wr) write_cell(port_row, c, port_wdata[b]);
+                else         read_bits[b] = (rail < unknown_below[port_row][c]) ? 1'bx : q[port_row][c];
             end
-            if (!wr) begin
-                #1;
+            if (!port_wr) begin
+                #2;
                 rdata = read_bits;
             end
         end
@@ -344,7 +367,7 @@ module tb_wlvm_maps;
         end else if (fail_word >= 0) begin
             want_code = 15;
             want_err  = 1'b1;
-            want_done = 2 + N_START + 2 * fail_word + 4 + N_SETTLE;
+            want_done = 2 + N_START + 3 * fail_word + 6 + N_SETTLE;
         end else begin
             for (int i = 0; i < 4; i++) begin
                 mid = (lo + hi) / 2;
@@ -359,13 +382,14 @@ module tb_wlvm_maps;
             if (!passed_any) want_trial[want_trials++] = 15;
             want_code = (passing == 0) ? 0 : (passing >= 15) ? 15 : passing + 1;
             want_err  = passing >= 15;
-            want_done = 2 + N_START + 2 * words + want_trials * (N_SETTLE + 4 * words) + N_SETTLE;
+            want_done = 2 + N_START + 3 * words + want_trials * (N_SETTLE + 4 * words + 1) + N_SETTLE;
         end
     endtask
 
     // Reset, predict and release
+    // At power-up the regulator starts early cycles before release.
     task automatic begin_run(input string name, input int lo, input int hi, input logic external,
-                             input bit power_up, input int delay);
+                             input bit power_up, input int early);
         case_name = name;
         @(negedge clk);
         rst_n    = 1'b0;
@@ -384,7 +408,8 @@ module tb_wlvm_maps;
             target_last  = 0.0;
             regulator_on = 1'b0;
             powering_up  = 1'b1;
-            start_delay  = delay;
+            powered      = 0;
+            start_cycle  = RESET_HOLD - early;
             rdata        = 'x;
         end
         #0.5;
@@ -397,16 +422,15 @@ module tb_wlvm_maps;
         init_writes     = 0;
         done_seen       = 1'b0;
         done_cycle      = 0;
-        found_unknown     = "";
-        found_tog         = "";
-        found_scope       = "";
-        found_data        = "";
-        found_unsettled   = "";
-        found_moved       = "";
-        found_port        = "";
-        found_unrequested = "";
-        found_refused     = "";
-        found_read        = "";
+        found_unknown   = "";
+        found_scope     = "";
+        found_data      = "";
+        found_unsettled = "";
+        found_moved     = "";
+        found_port      = "";
+        found_busy      = "";
+        found_refused   = "";
+        found_read      = "";
         predict(external);
         rst_n = 1'b1;
         noise = 1'b1;
@@ -449,19 +473,17 @@ module tb_wlvm_maps;
     // Check what the monitors found in the run
     task automatic close_run();
         check(found_unknown == "", found_unknown);
-        check(found_tog == "", found_tog);
         check(found_moved == "", found_moved);
         check(found_port == "", found_port);
-        check(found_unrequested == "", found_unrequested);
+        check(found_busy == "", found_busy);
         check(found_refused == "", found_refused);
         check(found_read == "", found_read);
-        found_unknown     = "";
-        found_tog         = "";
-        found_moved       = "";
-        found_port        = "";
-        found_unrequested = "";
-        found_refused     = "";
-        found_read        = "";
+        found_unknown = "";
+        found_moved   = "";
+        found_port    = "";
+        found_busy    = "";
+        found_refused = "";
+        found_read    = "";
     endtask
 
     // Write and read through the user port
@@ -553,7 +575,7 @@ module tb_wlvm_maps;
         check(known, "map incomplete in the files");
 
         power_up_state();
-        begin_run(case_name, lo, hi, 1'b0, 1'b1, START_DELAY);
+        begin_run(case_name, lo, hi, 1'b0, 1'b1, START_EARLY);
         for (int r = lo; r <= hi; r++)
             for (int c = 0; c < 16; c++)
                 for (int d = 0; d < 2; d++)
@@ -592,7 +614,7 @@ module tb_wlvm_maps;
         target_last  = 0.0;
         regulator_on = 1'b0;
         powering_up  = 1'b0;
-        tog_last     = 1'b0;
+        powered      = 0;
         noise        = 1'b0;
         rst_n        = 1'b0;
         ext_wl       = 1'b0;
@@ -633,7 +655,7 @@ module tb_wlvm_maps;
         prior_failures = failures;
         fill(400, 599);
         power_up_state();
-        begin_run("every cell passes at code 0", 0, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("every cell passes at code 0", 0, 15, 1'b0, 1'b1, START_EARLY);
         check(want_code == 0 && want_trials == 4, "case setup");
         end_run(32);
         report(prior_failures);
@@ -643,7 +665,7 @@ module tb_wlvm_maps;
         fill(500, 700);
         set_cell(9, 4, 700, 990);
         power_up_state();
-        begin_run("cell needs 990 mV, top code fails", 0, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("cell needs 990 mV, top code fails", 0, 15, 1'b0, 1'b1, START_EARLY);
         check(want_code == 15 && want_err && want_trials == 5, "case setup");
         end_run(0);
         report(prior_failures);
@@ -653,7 +675,7 @@ module tb_wlvm_maps;
         fill(500, 700);
         set_cell(3, 10, 700, 962);
         power_up_state();
-        begin_run("weakest at 962 mV, c* = 15", 0, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("weakest at 962 mV, c* = 15", 0, 15, 1'b0, 1'b1, START_EARLY);
         check(want_code == 15 && want_err && want_trials == 5, "case setup");
         end_run(0);
         report(prior_failures);
@@ -664,8 +686,8 @@ module tb_wlvm_maps;
         set_cell(5, 7, 1100, 1100);
         power_up_state();
         q[5][7] = !checker_bit(5, 7);
-        begin_run("nothing passes, initial write fails", 0, 15, 1'b0, 1'b1, START_DELAY);
-        check(want_code == 15 && want_err && want_trials == 0 && want_done == 2 + N_START + 22 + 4 + N_SETTLE,
+        begin_run("nothing passes, initial write fails", 0, 15, 1'b0, 1'b1, START_EARLY);
+        check(want_code == 15 && want_err && want_trials == 0 && want_done == 2 + N_START + 33 + 6 + N_SETTLE,
               "case setup");
         end_run(0);
         report(prior_failures);
@@ -675,13 +697,13 @@ module tb_wlvm_maps;
         fill(500, 700);
         set_cell(11, 6, 744, 610);
         power_up_state();
-        begin_run("reset during the second trial", 0, 15, 1'b0, 1'b1, START_DELAY);
-        repeat (500) @(posedge clk);
+        begin_run("reset during the second trial", 0, 15, 1'b0, 1'b1, START_EARLY);
+        repeat (350) @(posedge clk);
         #3;
         check(acc === 1'b1 && trials == 2, $sformatf("reset falls outside the second trial (acc %b, trial %0d)", acc, trials));
         rst_n = 1'b0;
         #0.5;
-        check(out_vec === {1'b0, 1'b0, 1'b0, 4'd15, 15'd0}, $sformatf("asynchronous reset gave %b", out_vec));
+        check(out_vec === {1'b0, 1'b0, 4'd15, 15'd0}, $sformatf("asynchronous reset gave %b", out_vec));
         close_run();
         report(prior_failures);
 
@@ -696,7 +718,7 @@ module tb_wlvm_maps;
         fill(500, 650);
         unknown_below[8][5] = 705;
         power_up_state();
-        begin_run("cell reads unknown below 705 mV", 0, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("cell reads unknown below 705 mV", 0, 15, 1'b0, 1'b1, START_EARLY);
         check(want_code == 6 && !want_err, "case setup");
         end_run(32);
         report(prior_failures);
@@ -705,7 +727,7 @@ module tb_wlvm_maps;
         prior_failures = failures;
         fill(500, 700);
         power_up_state();
-        begin_run("EXT_WL high at reset", 0, 15, 1'b1, 1'b1, START_DELAY);
+        begin_run("EXT_WL high at reset", 0, 15, 1'b1, 1'b1, START_EARLY);
         end_run(64);
         check(rail == PIN_MV, "rail not on the pin");
         report(prior_failures);
@@ -716,7 +738,7 @@ module tb_wlvm_maps;
         fill(500, 700);
         set_cell(2, 9, 700, 812);
         power_up_state();
-        begin_run("EXT_WL raised after the lock", 0, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("EXT_WL raised after the lock", 0, 15, 1'b0, 1'b1, START_EARLY);
         end_run(0);
         ext_wl = 1'b1;
         user_test(64);
@@ -734,7 +756,7 @@ module tb_wlvm_maps;
         set_cell(12, 1, 1100, 1100);
         set_cell(7, 8, 610, 740);
         power_up_state();
-        begin_run("weak cells outside rows 4 to 9", 4, 9, 1'b0, 1'b1, START_DELAY);
+        begin_run("weak cells outside rows 4 to 9", 4, 9, 1'b0, 1'b1, START_EARLY);
         check(want_code == 7 && !want_err, "case setup");
         end_run(64);
         report(prior_failures);
@@ -745,7 +767,7 @@ module tb_wlvm_maps;
         set_cell(5, 2, 900, 900);
         set_cell(7, 3, 900, 900);
         power_up_state();
-        begin_run("scope of row 6 alone", 6, 6, 1'b0, 1'b1, START_DELAY);
+        begin_run("scope of row 6 alone", 6, 6, 1'b0, 1'b1, START_EARLY);
         check(want_code == 10 && !want_err, "case setup");
         end_run(32);
         report(prior_failures);
@@ -756,7 +778,7 @@ module tb_wlvm_maps;
         set_cell(14, 15, 1000, 1000);
         set_cell(14, 0, 1000, 1000);
         power_up_state();
-        begin_run("scope of rows 15 to 15", 15, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("scope of rows 15 to 15", 15, 15, 1'b0, 1'b1, START_EARLY);
         check(want_code == 12 && !want_err, "case setup");
         end_run(32);
         report(prior_failures);
@@ -766,38 +788,42 @@ module tb_wlvm_maps;
         set_cell(0, 1, 655, 610);
         set_cell(1, 1, 950, 950);
         power_up_state();
-        begin_run("scope of rows 0 to 0", 0, 0, 1'b0, 1'b1, START_DELAY);
+        begin_run("scope of rows 0 to 0", 0, 0, 1'b0, 1'b1, START_EARLY);
         check(want_code == 4 && !want_err, "case setup");
         end_run(32);
         report(prior_failures);
 
-        // Rail rising after release
-        // The cell needs 948 mV to take the pattern, so a write made before the rail is up fails it.
+        // Rail still rising at release
+        // The regulator starts 44 cycles before release, so the rail is 1.6 mV short of code 15 at
+        // release and within 1 mV of it at the first write. The cell needs 948 mV to take the
+        // pattern, so a write made before the rail is up fails it.
         prior_failures = failures;
         fill(500, 700);
         set_cell(0, 0, 948, 700);
         power_up_state();
         q[0][0] = 1'b1;
-        begin_run("rail rising inside the start wait", 0, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("rail still rising at release", 0, 15, 1'b0, 1'b1, 44);
         check(want_code == 15 && !want_err, "case setup");
         end_run(0);
+        check(release_rail < TOP_MV - RESIDUE_MV, $sformatf("rail already settled at release (%.2f mV)", release_rail));
         check(init_writes == 1, $sformatf("%0d initial writes of the first word", init_writes));
-        $display("  first initial write at cycle %0d on %.2f mV", first_init_cycle, first_init_rail);
+        $display("  rail %.2f mV at release, first initial write at cycle %0d on %.2f mV", release_rail,
+                 first_init_cycle, first_init_rail);
         report(prior_failures);
 
-        // Rail slower than the start wait
-        // The regulator starts 100 cycles after release and the rail reaches only about 926 mV by
+        // Regulator late at power-up
+        // The regulator starts only 14 cycles before release and the rail reaches about 926 mV by
         // the first write. The write and its retry fail, and the controller raises CAL_ERR.
         prior_failures = failures;
         fill(500, 700);
         set_cell(0, 0, 948, 700);
         power_up_state();
         q[0][0] = 1'b1;
-        begin_run("rail slower than the wait, CAL_ERR", 0, 15, 1'b0, 1'b1, 100);
+        begin_run("regulator late, CAL_ERR", 0, 15, 1'b0, 1'b1, 14);
         want_code    = 15;
         want_err     = 1'b1;
         want_trials  = 0;
-        want_done    = 2 + N_START + 4 + N_SETTLE;
+        want_done    = 2 + N_START + 6 + N_SETTLE;
         want_settled = 1'b0;
         end_run(0);
         check(init_writes == 2 && first_init_rail < 948.0 && retry_rail < 948.0,
@@ -811,8 +837,8 @@ module tb_wlvm_maps;
         set_cell(0, 0, 931, 700);
         power_up_state();
         q[0][0] = 1'b1;
-        begin_run("rail slower than the wait, retry", 0, 15, 1'b0, 1'b1, 100);
-        want_done    = want_done + 2;
+        begin_run("regulator late, retry", 0, 15, 1'b0, 1'b1, 14);
+        want_done    = want_done + 3;
         want_settled = 1'b0;
         end_run(0);
         check(init_writes == 2 && first_init_rail < 931.0 && retry_rail >= 931.0,
@@ -824,7 +850,7 @@ module tb_wlvm_maps;
         prior_failures = failures;
         fill(550, 800);
         power_up_state();
-        begin_run("user port, 600 operations", 0, 15, 1'b0, 1'b1, START_DELAY);
+        begin_run("user port, 600 operations", 0, 15, 1'b0, 1'b1, START_EARLY);
         end_run(600);
         report(prior_failures);
 

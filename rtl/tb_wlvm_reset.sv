@@ -4,8 +4,8 @@
 
 module tb_wlvm_reset;
 
-    localparam int N_START      = 128;
-    localparam int N_SETTLE     = 60;
+    localparam int N_START      = 4;
+    localparam int N_SETTLE     = 40;
     localparam int RESET_CYCLES = 110;
     localparam int TIMEOUT      = 3000;
     localparam int USER_OPS     = 200;
@@ -13,21 +13,22 @@ module tb_wlvm_reset;
 
     logic       clk = 1'b0;
     logic       rst_n;
-    logic [4:0] addr;
-    logic [7:0] din;
-    logic       we;
-    logic       en;
     logic       ext_wl;
     logic [3:0] scope_lo;
     logic [3:0] scope_hi;
     logic [7:0] rdata;
+
+    // User pins, which reach only the periphery
+    logic [4:0] addr;
+    logic [7:0] din;
+    logic       we;
+    logic       en;
 
     logic [3:0] row;
     logic       col;
     logic [7:0] wdata;
     logic       wr;
     logic       acc;
-    logic       tog;
     logic [3:0] code;
     logic       cal_done;
     logic       cal_err;
@@ -38,10 +39,6 @@ module tb_wlvm_reset;
     ) dut (
         .clk      (clk),
         .rst_n    (rst_n),
-        .addr     (addr),
-        .din      (din),
-        .we       (we),
-        .en       (en),
         .ext_wl   (ext_wl),
         .scope_lo (scope_lo),
         .scope_hi (scope_hi),
@@ -51,7 +48,6 @@ module tb_wlvm_reset;
         .wdata    (wdata),
         .wr       (wr),
         .acc      (acc),
-        .tog      (tog),
         .code     (code),
         .cal_done (cal_done),
         .cal_err  (cal_err)
@@ -59,21 +55,41 @@ module tb_wlvm_reset;
 
     always #5 clk = ~clk;
 
-    // Word store
+    // Word store behind the port latches and mux
     // A word never written reads unknown, as a cell after power-up can. A word marked in drop
-    // ignores its next write, so that a read returns unknown data to the search.
+    // ignores its next write, so that a read returns unknown data to the search. The latches
+    // close at the rising edge and the word is accessed in the cycle that follows.
     logic [7:0] words [0:31];
     bit         drop  [0:31];
 
     always @(posedge clk) begin
+        logic       port_sel;
+        logic [4:0] port_word;
+        logic [7:0] port_wdata;
+        logic       port_wr;
+        logic       port_acc;
+
+        port_sel = cal_done;
+        if (port_sel === 1'b1) begin
+            port_word  = addr;
+            port_wdata = din;
+            port_wr    = we;
+            port_acc   = en;
+        end else begin
+            port_word  = {row, col};
+            port_wdata = wdata;
+            port_wr    = wr;
+            port_acc   = acc;
+        end
+
         #1;
-        if (rst_n === 1'b1 && acc === 1'b1) begin
-            if (wr) begin
-                if (drop[{row, col}]) drop[{row, col}] = 1'b0;
-                else                  words[{row, col}] = wdata;
+        if (port_acc === 1'b1) begin
+            if (port_wr) begin
+                if (drop[port_word]) drop[port_word] = 1'b0;
+                else                 words[port_word] = port_wdata;
             end else begin
-                #1;
-                rdata = words[{row, col}];
+                #2;
+                rdata = words[port_word];
             end
         end
     end
@@ -86,16 +102,14 @@ module tb_wlvm_reset;
     string run_name = "";
 
     task automatic sample_outputs();
-        logic [21:0] outputs;
-        string       names [0:8];
-        bit          unknown [0:8];
+        string names [0:7];
+        bit    unknown [0:7];
 
-        names   = '{"row", "col", "wdata", "wr", "acc", "tog", "code", "cal_done", "cal_err"};
+        names   = '{"row", "col", "wdata", "wr", "acc", "code", "cal_done", "cal_err"};
         unknown = '{$isunknown(row), $isunknown(col), $isunknown(wdata), $isunknown(wr),
-                    $isunknown(acc), $isunknown(tog), $isunknown(code), $isunknown(cal_done),
-                    $isunknown(cal_err)};
+                    $isunknown(acc), $isunknown(code), $isunknown(cal_done), $isunknown(cal_err)};
         samples++;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 8; i++)
             if (unknown[i]) begin
                 unknown_count++;
                 if (unknown_count <= SHOWN)
@@ -147,7 +161,7 @@ module tb_wlvm_reset;
 
     task automatic close_run(input int unknown_before, input int samples_before, input bit done);
         string ending = done ? "" : ", cal_done never rose";
-        $display("run '%s': %0d unknown outputs in %0d samples of the 9 outputs, code %0d, cal_err %b%s",
+        $display("run '%s': %0d unknown outputs in %0d samples of the 8 outputs, code %0d, cal_err %b%s",
                  run_name, unknown_count - unknown_before, samples - samples_before, code, cal_err, ending);
     endtask
 

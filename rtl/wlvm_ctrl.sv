@@ -3,15 +3,11 @@
 `timescale 1ns/1ps
 
 module wlvm_ctrl #(
-    parameter int N_START  = 128,
-    parameter int N_SETTLE = 60
+    parameter int N_START  = 4,
+    parameter int N_SETTLE = 40
 ) (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic [4:0] addr,
-    input  logic [7:0] din,
-    input  logic       we,
-    input  logic       en,
     input  logic       ext_wl,
     input  logic [3:0] scope_lo,
     input  logic [3:0] scope_hi,
@@ -21,7 +17,6 @@ module wlvm_ctrl #(
     output logic [7:0] wdata,
     output logic       wr,
     output logic       acc,
-    output logic       tog,
     output logic [3:0] code,
     output logic       cal_done,
     output logic       cal_err
@@ -35,13 +30,15 @@ module wlvm_ctrl #(
     localparam logic [3:0] CODE_TOP   = 4'd15;
     localparam logic [3:0] CODE_FIRST = 4'd7;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         START,
         INIT_WRITE,
         INIT_READ,
+        INIT_CHECK,
         SETTLE,
         TRIAL_WRITE,
         TRIAL_READ,
+        TRIAL_CHECK,
         LOCK,
         DONE
     } state_t;
@@ -60,6 +57,8 @@ module wlvm_ctrl #(
     logic                 retried;
     logic                 second_half;
     logic                 trial_fail;
+    logic                 check_valid;
+    logic                 check_bit;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge rst_n) begin
@@ -85,21 +84,23 @@ module wlvm_ctrl #(
     logic       next_col;
     logic [7:0] pattern;
     logic [7:0] first_pattern;
-    logic [7:0] expected;
+    logic       reading;
 
     assign last_word     = (row == last_row) && col;
     assign next_row      = col ? row + 4'd1 : row;
     assign next_col      = ~col;
     assign pattern       = {8{next_row[0] ^ next_col}};
     assign first_pattern = {8{first_row[0]}};
-    assign expected      = {8{row[0] ^ col ^ (state == TRIAL_READ && !second_half)}};
+    assign reading       = (state == INIT_READ) || (state == TRIAL_READ);
 
     // Compare read data
-    // An unknown read must count as a miss, so the equality is tested in an if.
+    // The periphery latches a read at the next rising edge and returns its data before the one
+    // after, so the expected word is held for one cycle. An unknown read must count as a miss, so
+    // the equality is tested in an if.
     logic match;
     always_comb begin
         match = 1'b0;
-        if (rdata == expected) match = 1'b1;
+        if (rdata == {8{check_bit}}) match = 1'b1;
     end
 
     // Step the binary search
@@ -115,22 +116,6 @@ module wlvm_ctrl #(
     assign span      = {1'b0, next_lo} + {1'b0, next_hi};
     assign lock_code = (next_hi == 4'd0) ? 4'd0 : next_hi + 4'd1;
 
-    // Decide the next cycle's access
-    // tog flips at the start of every access cycle, so the macro's timing can tell a new access
-    // from a held acc on back-to-back accesses.
-    logic acc_next;
-    always_comb begin
-        acc_next = acc;
-        case (state)
-            START:      if (!ext_wl_q && wait_count == '0) acc_next = 1'b1;
-            INIT_READ:  if (match ? last_word : retried) acc_next = 1'b0;
-            SETTLE:     if (wait_count == '0) acc_next = 1'b1;
-            TRIAL_READ: if (last_word && second_half) acc_next = 1'b0;
-            DONE:       acc_next = en;
-            default:    acc_next = acc;
-        endcase
-    end
-
     // Run the search
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -141,7 +126,6 @@ module wlvm_ctrl #(
             wdata       <= 8'd0;
             wr          <= 1'b0;
             acc         <= 1'b0;
-            tog         <= 1'b0;
             code        <= CODE_TOP;
             cal_done    <= 1'b0;
             cal_err     <= 1'b0;
@@ -152,9 +136,13 @@ module wlvm_ctrl #(
             retried     <= 1'b0;
             second_half <= 1'b0;
             trial_fail  <= 1'b0;
+            check_valid <= 1'b0;
+            check_bit   <= 1'b0;
         end else begin
-            acc <= acc_next;
-            tog <= tog ^ acc_next;
+            // Hold the expected data of the read in flight
+            check_valid <= reading;
+            check_bit   <= row[0] ^ col ^ (state == TRIAL_READ && !second_half);
+            if (check_valid && !match) trial_fail <= 1'b1;
 
             case (state)
                 START: begin
@@ -166,6 +154,7 @@ module wlvm_ctrl #(
                         col   <= 1'b0;
                         wdata <= first_pattern;
                         wr    <= 1'b1;
+                        acc   <= 1'b1;
                         state <= INIT_WRITE;
                     end else begin
                         wait_count <= wait_count - 1'b1;
@@ -178,6 +167,11 @@ module wlvm_ctrl #(
                 end
 
                 INIT_READ: begin
+                    acc   <= 1'b0;
+                    state <= INIT_CHECK;
+                end
+
+                INIT_CHECK: begin
                     if (match && last_word) begin
                         code       <= CODE_FIRST;
                         wait_count <= SETTLE_LOAD;
@@ -187,10 +181,12 @@ module wlvm_ctrl #(
                         col     <= next_col;
                         wdata   <= pattern;
                         wr      <= 1'b1;
+                        acc     <= 1'b1;
                         retried <= 1'b0;
                         state   <= INIT_WRITE;
                     end else if (!retried) begin
                         wr      <= 1'b1;
+                        acc     <= 1'b1;
                         retried <= 1'b1;
                         state   <= INIT_WRITE;
                     end else begin
@@ -206,6 +202,7 @@ module wlvm_ctrl #(
                         col         <= 1'b0;
                         wdata       <= ~first_pattern;
                         wr          <= 1'b1;
+                        acc         <= 1'b1;
                         second_half <= 1'b0;
                         trial_fail  <= 1'b0;
                         state       <= TRIAL_WRITE;
@@ -227,9 +224,8 @@ module wlvm_ctrl #(
                     end
                 end
 
+                // The compare of the last ~P read falls in the first cycle of the P writes.
                 TRIAL_READ: begin
-                    if (!match) trial_fail <= 1'b1;
-
                     if (!last_word) begin
                         row <= next_row;
                         col <= next_col;
@@ -241,26 +237,31 @@ module wlvm_ctrl #(
                         second_half <= 1'b1;
                         state       <= TRIAL_WRITE;
                     end else begin
-                        wait_count <= SETTLE_LOAD;
-                        if (pass_now) passed_any <= 1'b1;
+                        acc   <= 1'b0;
+                        state <= TRIAL_CHECK;
+                    end
+                end
 
-                        // Close the search after four trials or the fifth
-                        if (fifth_trial) begin
-                            cal_err <= 1'b1;
-                            state   <= LOCK;
-                        end else if (next_lo != next_hi) begin
-                            lo    <= next_lo;
-                            hi    <= next_hi;
-                            code  <= span[4:1];
-                            state <= SETTLE;
-                        end else if (passed_any || pass_now) begin
-                            code  <= lock_code;
-                            state <= LOCK;
-                        end else begin
-                            fifth_trial <= 1'b1;
-                            code        <= CODE_TOP;
-                            state       <= SETTLE;
-                        end
+                TRIAL_CHECK: begin
+                    wait_count <= SETTLE_LOAD;
+                    if (pass_now) passed_any <= 1'b1;
+
+                    // Close the search after four trials or the fifth
+                    if (fifth_trial) begin
+                        cal_err <= 1'b1;
+                        state   <= LOCK;
+                    end else if (next_lo != next_hi) begin
+                        lo    <= next_lo;
+                        hi    <= next_hi;
+                        code  <= span[4:1];
+                        state <= SETTLE;
+                    end else if (passed_any || pass_now) begin
+                        code  <= lock_code;
+                        state <= LOCK;
+                    end else begin
+                        fifth_trial <= 1'b1;
+                        code        <= CODE_TOP;
+                        state       <= SETTLE;
                     end
                 end
 
@@ -273,11 +274,9 @@ module wlvm_ctrl #(
                     end
                 end
 
-                DONE: begin
-                    row   <= addr[4:1];
-                    col   <= addr[0];
-                    wdata <= din;
-                    wr    <= we & en;
+                default: begin
+                    acc <= 1'b0;
+                    wr  <= 1'b0;
                 end
             endcase
         end

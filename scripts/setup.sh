@@ -14,7 +14,7 @@ done
 
 # install the Python packages that the benches and tests import
 echo "setup: installing Python packages"
-PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install --quiet numpy pytest
+PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install --quiet numpy pytest matplotlib
 
 # install the KLayout module for the layout scripts where python3 lacks it
 if ! python3 -c "import klayout.db" 2>/dev/null; then

@@ -256,3 +256,110 @@ def test_parse_log_reads_a_skipped_sweep():
     assert log["sweep_skipped"] is True
     assert post.parse_log("MACRO vdd 1.2\nCALDONE 1 5e-6 6\n")["sweep_skipped"] is False
 
+
+
+def latch_wave():
+    """Latches close 60 ps after the edge at 10 ns and reopen at 15.3 ns, after WLEN falls at 15.2 ns."""
+    wave = edge_wave()
+    time = wave["time"]
+    wave["v(xdut.open)"] = np.where((time >= 10.06e-9) & (time < 15.3e-9), 0.0, VDD)
+    wave["v(xdut.wlen)"] = np.where((time >= 10.7e-9) & (time < 15.2e-9), VDD, 0.0)
+    wave["v(xdut.we_p)"] = np.where((time >= 10.8e-9) & (time < 15.1e-9), VDD, 0.0)
+    for name in post.LATCHED:
+        wave[f"v(xdut.{name}_m)"] = np.zeros_like(time)
+    return wave
+
+
+def test_latch_setup_and_hold_known_values():
+    print("row0 settles 1 ns before the closing and col changes 2 ns after it")
+    wave = latch_wave()
+    time = wave["time"]
+    wave["v(xdut.row0_m)"] = np.where(time >= 9.06e-9, VDD, 0.0)
+    wave["v(xdut.col_m)"] = np.where(time >= 12.06e-9, VDD, 0.0)
+    margins = post.latch_margins(wave, [10e-9], ["row0", "col", "wr"], VDD)
+    assert margins["row0"][0] == pytest.approx(1e-9, abs=2e-12)
+    assert margins["row0"][1] is None
+    assert margins["col"][0] is None
+    assert margins["col"][1] == pytest.approx(2e-9, abs=2e-12)
+    assert margins["wr"] == (None, None)
+
+
+@pytest.mark.parametrize("first, second", [(9.56e-9, 8.06e-9), (8.06e-9, 9.56e-9)])
+def test_latch_setup_takes_the_worst_edge_in_both_orders(first, second):
+    print("an input that settles 0.5 ns before one closing and 2 ns before the next")
+    time = np.linspace(0, 30e-9, 30001)
+    wave = {"time": time}
+    wave["v(xdut.open)"] = np.where(((time >= 10.06e-9) & (time < 15.3e-9)) | ((time >= 20.06e-9) & (time < 25.3e-9)),
+                                    0.0, VDD)
+    wave["v(xdut.wd3_m)"] = np.where((time >= first) & (time < second + 10e-9), VDD, 0.0)
+    setup, _ = post.latch_margins(wave, [10e-9, 20e-9], ["wd3"], VDD)["wd3"]
+    assert setup == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_latch_that_never_closes_fails():
+    wave = latch_wave()
+    wave["v(xdut.open)"][:] = VDD
+    with pytest.raises(post.MacroError):
+        post.latch_margins(wave, [10e-9], post.LATCHED, VDD)
+
+
+def test_reopen_after_the_later_of_enable_and_write_pulse():
+    print("WLEN falls at 15.2 ns, WE_P at 15.1 ns and the latches reopen at 15.3 ns: 100 ps")
+    wave = latch_wave()
+    assert post.reopen_margins(wave, [10e-9], VDD)[0] == pytest.approx(100e-12, abs=2e-12)
+    wave["v(xdut.wlen)"], wave["v(xdut.we_p)"] = wave["v(xdut.we_p)"].copy(), wave["v(xdut.wlen)"].copy()
+    assert post.reopen_margins(wave, [10e-9], VDD)[0] == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_reopen_before_the_write_ends_is_negative():
+    wave = latch_wave()
+    time = wave["time"]
+    wave["v(xdut.we_p)"] = np.where((time >= 10.8e-9) & (time < 15.5e-9), VDD, 0.0)
+    assert post.reopen_margins(wave, [10e-9], VDD)[0] == pytest.approx(-200e-12, abs=2e-12)
+    wave["v(xdut.open)"] = np.where(time >= 10.06e-9, 0.0, VDD)
+    with pytest.raises(post.MacroError):
+        post.reopen_margins(wave, [10e-9], VDD)
+
+
+def test_interlock_sees_data_latched_in_the_low_phase():
+    print("column select latched at 6 ns, before the edge at 10 ns, and enable at 10.7 ns")
+    wave = edge_wave()
+    time = wave["time"]
+    wave["v(xdut.col_i)"] = np.where(time >= 6e-9, VDD, 0.0)
+    wave["v(xdut.wd0_i)"] = np.zeros_like(time)
+    assert post.interlock_margins(wave, [10e-9], VDD)[0] == pytest.approx(4.7e-9, abs=2e-12)
+
+
+def test_phase_cpu_from_the_cumulative_times():
+    print("search ends at 300 s, the user test at 330 s and the sweep at 480 s")
+    log = post.parse_log("MACRO vdd 1.2\nCALDONE 1 3e-6 6\nPHASE search\nTotal analysis time (seconds) = 300\n"
+                         "PHASE user\nTotal analysis time (seconds) = 330\nPHASE sweep\n"
+                         "Total analysis time (seconds) = 480\n")
+    assert post.phase_cpu(log["phases"]) == pytest.approx({"search": 300, "user": 30, "sweep": 150})
+    assert log["cpu_s"] == 480
+
+
+def test_phase_cpu_rejects_garbled_and_backwards():
+    with pytest.raises(post.MacroError):
+        post.parse_log("MACRO vdd 1.2\nCALDONE 1 3e-6 6\nPHASE lunch\n")
+    with pytest.raises(post.MacroError):
+        post.parse_log("MACRO vdd 1.2\nCALDONE 1 3e-6 6\nPHASE search\nTotal analysis time (seconds) = many\n")
+    with pytest.raises(post.MacroError):
+        post.phase_cpu({"search": 300.0, "user": 200.0})
+
+
+def test_access_cycles_are_the_edges_with_an_enable():
+    print("WLEN rises after the edge at 10 ns and not after the one at 0 ns")
+    wave = edge_wave()
+    assert post.access_cycles(wave, [0.0, 10e-9], VDD) == [10e-9]
+
+
+def test_acc_latch_uses_its_own_enable():
+    print("acc settles 2 ns before the clock complement falls at 10.03 ns")
+    wave = latch_wave()
+    time = wave["time"]
+    wave["v(xdut.clk_n)"] = np.where((time >= 10.03e-9) & (time < 15.03e-9), 0.0, VDD)
+    wave["v(xdut.acc_m)"] = np.where(time >= 8.03e-9, VDD, 0.0)
+    setup, hold = post.latch_margins(wave, [10e-9], ["acc"], VDD, enable="v(xdut.clk_n)")["acc"]
+    assert setup == pytest.approx(2e-9, abs=2e-12)
+    assert hold is None

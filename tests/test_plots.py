@@ -200,7 +200,7 @@ def png_size(path):
 
 
 def test_draws_every_plot(tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401  CI installs it, so a missing module fails here
     doc = tmp_path / "doc"
     doc.mkdir()
     assert plots.main([str(make_run(tmp_path / "run")), "--doc", str(doc), "--run", "test run"]) == 0

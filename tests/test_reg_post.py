@@ -168,6 +168,7 @@ def test_exponential_settling_has_the_known_time():
     time, value, codes = staircase([(0, 0.600, None), (1, 0.625, exponential(50e-9))])
     levels, steps = step_post.analyse(time, value, codes)
     assert steps[0]["coarse"] == pytest.approx(50e-9 * math.log(5), rel=0.01)
+    assert steps[0]["tenth"] == pytest.approx(50e-9 * math.log(10), rel=0.01)
     assert steps[0]["fine"] == pytest.approx(50e-9 * math.log(50), rel=0.01)
     assert levels[1] == pytest.approx(0.625, abs=1e-6)
 
@@ -191,6 +192,7 @@ def test_slowest_step_is_picked_in_either_order(first, second):
                                     (0, 0.600, exponential(second))])
     _, steps = step_post.analyse(time, value, codes)
     assert max(s["coarse"] for s in steps) == pytest.approx(100e-9 * math.log(5), rel=0.01)
+    assert max(s["tenth"] for s in steps) == pytest.approx(100e-9 * math.log(10), rel=0.01)
 
 
 def write_step_wave(path, time, value, codes):
@@ -218,6 +220,7 @@ def test_levels_and_step_errors(tmp_path):
     assert figures["level_error_mv"] == pytest.approx(3.0, abs=0.01)
     # the largest step is 12 to 13 (28 mV), 20 ns ln(28/5) = 34.5 ns to 5 mV
     assert figures["t_settle_ns"] == pytest.approx(20 * math.log(28 / 5), abs=0.2)
+    assert figures["t_settle_tenth_ns"] == pytest.approx(20 * math.log(28 / 2.5), abs=0.2)
 
 
 @pytest.mark.parametrize("low, high", [(3, 11), (11, 3)])

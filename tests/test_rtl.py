@@ -94,16 +94,17 @@ def test_bench_catches_slip(mutant, tmp_path):
 
 
 def cosim_deck(vvp):
-    """Two-word array model in XSPICE gates around the controller, row 15 in scope.
+    """Four-word array model in XSPICE gates behind latches that close at the rising edge.
 
-    Writes are blocked below code 6, so the search must lock code 7.
+    Rows 1 to 3 are in scope and the words are told apart by row[0] and col, which the checkerboard
+    allows. Writes are blocked below code 6, so the search must lock code 7.
     """
-    inputs = ([f"r{b}" for b in range(7, -1, -1)] + ["dhi"] * 8 + ["dlo"] * 16
-              + ["drst", "dclk"])
-    outputs = (["tog", "err", "done", "c3", "c2", "c1", "c0", "acc", "wr"]
+    inputs = ([f"r{b}" for b in range(7, -1, -1)] + ["dlo", "dlo", "dhi", "dhi"]
+              + ["dlo", "dlo", "dlo", "dhi"] + ["dlo", "drst", "dclk"])
+    outputs = (["err", "done", "c3", "c2", "c1", "c0", "acc", "wr"]
                + [f"w{b}" for b in range(7, -1, -1)] + ["col", "q3", "q2", "q1", "q0"])
     lines = [
-        "d_cosim check of wlvm_cosim against a two-word array model",
+        "d_cosim check of wlvm_cosim against a four-word array model",
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
         ".model adc adc_bridge in_low=0.4 in_high=0.8 rise_delay=1e-10 fall_delay=1e-10",
         ".model dac dac_bridge out_low=0 out_high=1.2 t_rise=1e-10 t_fall=1e-10",
@@ -118,46 +119,70 @@ def cosim_deck(vvp):
         "Aadc [clk rst lo hi] [dclk drst dlo dhi] adc",
         f"Actrl [{' '.join(inputs)}] [{' '.join(outputs)}] ctrl",
         "Aclkn dclk dclkn inv",
+    ]
+
+    # Port latches, closed at the rising edge
+    for name in ["acc", "wr", "col", "q0"] + [f"w{b}" for b in range(8)]:
+        lines.append(f"Al_{name} {name} dclk NULL NULL {name}_l NULL dff")
+
+    # Word select and write enable, with writes blocked below code 6
+    words = {"00": ("nq0", "ncol"), "01": ("nq0", "col_l"), "10": ("q0_l", "ncol"), "11": ("q0_l", "col_l")}
+    lines += [
+        "Aq0n q0_l nq0 inv",
+        "Acoln col_l ncol inv",
         "Ac21 [c2 c1] c21 and2",
         "Aok [c3 c21] ok or2",
-        "Acoln col ncol inv",
-        "Awr [wr ok] wok and2",
-        "Awe0 [wok ncol] we0 and2",
-        "Awe1 [wok col] we1 and2",
-        "Awe0n we0 nwe0 inv",
-        "Awe1n we1 nwe1 inv",
+        "Aacwr [acc_l wr_l] accwr and2",
+        "Awok [accwr ok] wok and2",
+        "Awrn wr_l nwr inv",
+        "Ard [acc_l nwr] rd and2",
+        "Ardclk [dclkn rd] rdclk and2",
     ]
+    for word, (row_sel, col_sel) in words.items():
+        lines += [
+            f"As{word} [{row_sel} {col_sel}] s{word} and2",
+            f"Awe{word} [wok s{word}] we{word} and2",
+            f"Awe{word}n we{word} nwe{word} inv",
+        ]
+
+    # Cells written at the falling edge, read data held from the falling edge of a read
     for b in range(8):
-        for word in (0, 1):
-            q = f"q{word}_{b}"
+        for word in words:
+            q = f"m{word}_{b}"
             lines += [
-                f"Anew{word}_{b} [we{word} w{b}] new{word}_{b} and2",
+                f"Anew{word}_{b} [we{word} w{b}_l] new{word}_{b} and2",
                 f"Aold{word}_{b} [nwe{word} {q}] old{word}_{b} and2",
                 f"Ad{word}_{b} [new{word}_{b} old{word}_{b}] d{word}_{b} or2",
-                f"Aq{word}_{b} d{word}_{b} dclkn NULL NULL {q} NULL dff",
+                f"Am{word}_{b} d{word}_{b} dclkn NULL NULL {q} NULL dff",
+                f"Ap{word}_{b} [s{word} {q}] p{word}_{b} and2",
             ]
         lines += [
-            f"Asel0_{b} [ncol q0_{b}] sel0_{b} and2",
-            f"Asel1_{b} [col q1_{b}] sel1_{b} and2",
-            f"Ar{b} [sel0_{b} sel1_{b}] r{b} or2",
+            f"Ao0_{b} [p00_{b} p01_{b}] o0_{b} or2",
+            f"Ao1_{b} [p10_{b} p11_{b}] o1_{b} or2",
+            f"Ao_{b} [o0_{b} o1_{b}] o_{b} or2",
+            f"Ar{b} o_{b} rdclk NULL NULL r{b} NULL dff",
         ]
+
     lines += [
-        "Adac [err done c3 c2 c1 c0] [aerr adone ac3 ac2 ac1 ac0] dac",
+        "Adac [err done c3 c2 c1 c0 col q3 q2 q1 q0] [aerr adone ac3 ac2 ac1 ac0 acol aq3 aq2 aq1 aq0] dac",
         ".control",
         "set num_threads=1",
-        "tran 1n 6u",
+        "tran 1n 4.5u",
         "meas tran t_done when v(adone)=0.6 rise=1",
         "let cycles = (t_done - 1.0051u) / 10n",
-        "meas tran v3 find v(ac3) at=5.9u",
-        "meas tran v2 find v(ac2) at=5.9u",
-        "meas tran v1 find v(ac1) at=5.9u",
-        "meas tran v0 find v(ac0) at=5.9u",
-        "meas tran verr find v(aerr) at=5.9u",
-        "let code = (v3 * 8 + v2 * 4 + v1 * 2 + v0) / 1.2",
-        "let calerr = verr / 1.2",
+    ]
+    for name in ["c3", "c2", "c1", "c0", "err", "col", "q3", "q2", "q1", "q0"]:
+        lines.append(f"meas tran v_{name} find v(a{name}) at=4.4u")
+    lines += [
+        "let code = (v_c3 * 8 + v_c2 * 4 + v_c1 * 2 + v_c0) / 1.2",
+        "let row = (v_q3 * 8 + v_q2 * 4 + v_q1 * 2 + v_q0) / 1.2",
+        "let calerr = v_err / 1.2",
+        "let column = v_col / 1.2",
         "echo cycles = $&cycles",
         "echo code = $&code",
         "echo cal_err = $&calerr",
+        "echo row = $&row",
+        "echo col = $&column",
         ".endc",
         ".end",
     ]
@@ -175,11 +200,11 @@ def read_figures(text, names):
 
 
 def test_figure_reader():
-    text = "cycles = 465.5\ncode = 7\ncal_err = 0\n"
+    text = "cycles = 323.5\ncode = 7\ncal_err = 0\n"
     assert read_figures(text, ["cycles", "code", "cal_err"]) == {
-        "cycles": 465.5, "code": 7.0, "cal_err": 0.0}
+        "cycles": 323.5, "code": 7.0, "cal_err": 0.0}
     with pytest.raises(ValueError):
-        read_figures("cycles = 465.5\ncode = 7\n", ["cycles", "code", "cal_err"])
+        read_figures("cycles = 323.5\ncode = 7\n", ["cycles", "code", "cal_err"])
     with pytest.raises(ValueError):
         read_figures("cycles = fast\ncode = 7\ncal_err = 0\n", ["cycles", "code", "cal_err"])
 
@@ -187,13 +212,21 @@ def test_figure_reader():
 def test_cosim_in_ngspice(tmp_path):
     assert run(["make", "-f", "rtl/rtl.mk", "rtl"]).returncode == 0
     deck = tmp_path / "cosim.sp"
-    deck.write_text(cosim_deck(ROOT / "build" / "rtl" / "wlvm_cosim.vvp"))
+    # ngspice lowercases the deck, so the built file is copied beside it under a lowercase name
+    shutil.copy(ROOT / "build" / "rtl" / "wlvm_cosim.vvp", tmp_path / "wlvm_cosim.vvp")
+    deck.write_text(cosim_deck("wlvm_cosim.vvp"))
 
     result = run(["ngspice", "-b", str(deck)], cwd=tmp_path)
     assert result.returncode == 0
-    figures = read_figures(result.stdout, ["cycles", "code", "cal_err"])
+    figures = read_figures(result.stdout, ["cycles", "code", "cal_err", "row", "col"])
 
-    # Reset rises 0.49 cycle before the first edge, so cal_done at edge 466 reads as 465.5.
-    assert 465.0 < figures["cycles"] < 466.0
+    # Six words in scope: 2 + 4 + 3 * 6 + 4 * (40 + 4 * 6 + 1) + 40 = 324 edges after release.
+    # Reset rises 0.49 cycle before the first edge, so cal_done at edge 324 reads as 323.5. Rows
+    # 8 to 12 (the scope bits reversed) or 3 to 1 (the scope fields swapped) would give another count.
+    assert 323.0 < figures["cycles"] < 324.0
     assert figures["code"] == pytest.approx(7.0, abs=0.01)
     assert figures["cal_err"] == pytest.approx(0.0, abs=0.01)
+
+    # The last access read row 3, column 1
+    assert figures["row"] == pytest.approx(3.0, abs=0.01)
+    assert figures["col"] == pytest.approx(1.0, abs=0.01)

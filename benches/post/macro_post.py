@@ -13,6 +13,9 @@ CELLS = 16
 STAGE_USER = 0
 KIND_WRITE, KIND_READ = 1, 2
 RULE_BELOW_CODE0 = 0.035
+PHASES = ("search", "user", "sweep")
+DATA_LATCHED = ["row0", "row1", "row2", "row3", "col"] + [f"wd{bit}" for bit in range(8)] + ["wr"]
+LATCHED = DATA_LATCHED + ["acc"]
 
 
 class MacroError(Exception):
@@ -22,11 +25,23 @@ class MacroError(Exception):
 def parse_log(text):
     """Read the control section's event lines."""
     log = {"vdd": None, "caldone": None, "ops": [], "levels": [], "sweepend": None, "code0_level": None,
-           "cpu_s": None, "sweep_skipped": False}
+           "cpu_s": None, "sweep_skipped": False, "phases": {}}
+    phase = None
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if line.startswith("Total analysis time (seconds) ="):
-            log["cpu_s"] = float(fields[-1])
+            try:
+                log["cpu_s"] = float(fields[-1])
+            except ValueError:
+                raise MacroError(f"line {number} is garbled: {line.strip()!r}")
+            if phase is not None:
+                log["phases"][phase] = log["cpu_s"]
+                phase = None
+            continue
+        if fields and fields[0] == "PHASE":
+            if len(fields) != 2 or fields[1] not in PHASES:
+                raise MacroError(f"line {number} is garbled: {line.strip()!r}")
+            phase = fields[1]
             continue
         if fields and fields[0] == "SWEEPSKIP":
             log["sweep_skipped"] = True
@@ -271,8 +286,97 @@ def word_line_rises(wave, vdd):
     return rises
 
 
+def phase_cpu(phases):
+    """CPU seconds of each phase from the cumulative analysis time printed at its end."""
+    spent = {}
+    before = 0.0
+    for name in PHASES:
+        if name not in phases:
+            continue
+        if phases[name] < before:
+            raise MacroError(f"the analysis time runs backwards at the end of the {name} phase")
+        spent[name] = phases[name] - before
+        before = phases[name]
+    return spent
+
+
+def crossings(time, signal, level, start, stop):
+    """Every time in [start, stop] where the signal crosses level, by linear interpolation."""
+    inside = np.where((time >= start) & (time <= stop))[0]
+    if len(inside) < 2:
+        return []
+    segment = signal[inside] - level
+    found = np.where((segment[:-1] == 0) | (segment[:-1] * segment[1:] < 0))[0]
+    times = []
+    for index in found:
+        before, after = segment[index], segment[index + 1]
+        share = 0.0 if before == after else before / (before - after)
+        first = inside[index]
+        times.append(time[first] + share * (time[first + 1] - time[first]))
+    return times
+
+
+def latch_margins(wave, edges, names, vdd, enable="v(xdut.open)"):
+    """Setup and hold of each latched input around its latch's closing after each rising edge.
+
+    A latch closes when its enable falls after the edge. Setup is the closing less the input's last
+    change before it (back to a cycle before), hold the input's first change after it less the
+    closing (up to the latch's next opening). Inputs that do not change give no figure.
+    Returns {name: (worst setup, worst hold)} with None where no change was seen."""
+    time = wave["time"]
+    enable = wave[enable]
+    worst = {name: [None, None] for name in names}
+    for edge in edges:
+        close = crossing(time, enable, vdd / 2, edge - 0.2e-9, edge + 0.5 * CYCLE, rising=False)
+        if close is None:
+            raise MacroError(f"the latches did not close after the edge at {edge * 1e9:.2f} ns")
+        reopen = crossing(time, enable, vdd / 2, close, close + CYCLE, rising=True)
+        reopen = close + CYCLE if reopen is None else reopen
+        for name in names:
+            signal = wave[f"v(xdut.{name}_m)"]
+            before = crossings(time, signal, vdd / 2, close - CYCLE + 0.5e-9, close)
+            after = crossings(time, signal, vdd / 2, close, reopen)
+            if before:
+                setup = close - before[-1]
+                worst[name][0] = setup if worst[name][0] is None else min(worst[name][0], setup)
+            if after:
+                hold = after[0] - close
+                worst[name][1] = hold if worst[name][1] is None else min(worst[name][1], hold)
+    return {name: tuple(values) for name, values in worst.items()}
+
+
+def access_cycles(wave, edges, vdd):
+    """The rising edges after which the word-line enable rises within the high phase."""
+    time = wave["time"]
+    return [edge for edge in edges
+            if crossing(time, wave["v(xdut.wlen)"], vdd / 2, edge, edge + 0.5 * CYCLE, rising=True) is not None]
+
+
+def reopen_margins(wave, edges, vdd):
+    """Time from the later fall of the word-line enable and the write pulse to the latches' reopening."""
+    time = wave["time"]
+    margins = []
+    for edge in edges:
+        window = (edge, edge + CYCLE)
+        wlen = crossing(time, wave["v(xdut.wlen)"], vdd / 2, *window, rising=False)
+        write = crossing(time, wave["v(xdut.we_p)"], vdd / 2, *window, rising=False)
+        ended = [value for value in (wlen, write) if value is not None]
+        if not ended:
+            continue
+        opened = crossing(time, wave["v(xdut.open)"], vdd / 2, edge + 0.1 * CYCLE, edge + CYCLE, rising=True)
+        if opened is None:
+            raise MacroError(f"the latches did not reopen after the access at {edge * 1e9:.2f} ns")
+        margins.append(opened - max(ended))
+    if not margins:
+        raise MacroError("no access ended, so the latches' reopening cannot be judged")
+    return margins
+
+
 def interlock_margins(wave, edges, vdd):
-    """Time from the last of column select and data to the word-line enable, in each access cycle."""
+    """Time from the last of column select and data to the word-line enable, in each access cycle.
+
+    The latched column select and data change while the latches are open, in the low phase before
+    the edge, so the window runs from the falling edge before it to the falling edge after it."""
     time = wave["time"]
     margins = []
     for edge in edges:
@@ -280,9 +384,9 @@ def interlock_margins(wave, edges, vdd):
         enable = crossing(time, wave["v(xdut.wlen)"], vdd / 2, *window, rising=True)
         if enable is None:
             raise MacroError(f"no word-line enable after the edge at {edge * 1e9:.2f} ns")
-        arrivals = [crossing(time, wave[name], vdd / 2, *window)
-                    for name in ("v(xdut.col_i)", "v(xdut.wd0_i)")]
-        arrivals = [value for value in arrivals if value is not None]
+        moved = [crossings(time, wave[name], vdd / 2, edge - 0.5 * CYCLE, edge + 0.5 * CYCLE)
+                 for name in ("v(xdut.col_i)", "v(xdut.wd0_i)")]
+        arrivals = [times[-1] for times in moved if times]
         if arrivals:
             margins.append(enable - max(arrivals))
     if not margins:
@@ -335,6 +439,26 @@ def main(folder):
     print(f"t_wl90_lowest_ns = {max(delay for _, _, delay in at_lowest) * 1e9:.4f}")
     access_edges = [op["time"] - 0.02e-9 for op in user if op["kind"] in (KIND_WRITE, KIND_READ)]
     print(f"interlock_margin_ps = {min(interlock_margins(wave, access_edges, vdd)) * 1e12:.1f}")
+
+    # setup and hold of the port latches, user path and every search output
+    # The data latches close only for an access, acc's at every edge.
+    search_edges = rising_edges(wave["time"], wave["v(clk)"], vdd, start=CYCLE, stop=log["caldone"][1])
+    search_access = access_cycles(wave, search_edges, vdd)
+    for path, edges, accesses in (("user", access_edges, access_edges), ("search", search_edges, search_access)):
+        margins = latch_margins(wave, accesses, DATA_LATCHED, vdd)
+        margins |= latch_margins(wave, edges, ["acc"], vdd, enable="v(xdut.clk_n)")
+        for side, index in (("setup", 0), ("hold", 1)):
+            seen = {name: values[index] for name, values in margins.items() if values[index] is not None}
+            if not seen:
+                raise MacroError(f"no latched input changed on the {path} path, so its {side} is unknown")
+            if path == "search":
+                for name, value in seen.items():
+                    print(f"{side}_search_{name}_ps = {value * 1e12:.1f}")
+            print(f"{side}_{path}_ps = {min(seen.values()) * 1e12:.1f}")
+    reopen = reopen_margins(wave, search_access + access_edges, vdd)
+    print(f"reopen_margin_ps = {min(reopen) * 1e12:.1f}")
+    for name, seconds in phase_cpu(log["phases"]).items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
 
     # levels of the codes seen during the search, and the locked level
     levels = code_levels(wave, vdd)

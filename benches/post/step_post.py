@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 COARSE_BAND = 5e-3
+TENTH_BAND = 2.5e-3
 FINE_BAND = 0.5e-3
 FINAL_WINDOW = 20e-9
 EDGE_GROUP = 1e-9
@@ -102,9 +103,10 @@ def analyse(time, value, codes):
     for i in range(1, len(segments)):
         start, end, code = segments[i]
         coarse, coarse_ok = settle_time(time, value, start, end, COARSE_BAND)
+        tenth, tenth_ok = settle_time(time, value, start, end, TENTH_BAND)
         fine, fine_ok = settle_time(time, value, start, end, FINE_BAND)
         steps.append({"from": segments[i - 1][2], "to": code, "coarse": coarse, "coarse_ok": coarse_ok,
-                      "fine": fine, "fine_ok": fine_ok})
+                      "tenth": tenth, "tenth_ok": tenth_ok, "fine": fine, "fine_ok": fine_ok})
     return {code: float(np.mean(v)) for code, v in levels.items()}, steps
 
 
@@ -124,6 +126,7 @@ def main():
     print(f"step_post: {len(steps)} steps")
 
     coarse = max(steps, key=lambda s: s["coarse"])
+    tenth = max(steps, key=lambda s: s["tenth"])
     fine = max(steps, key=lambda s: s["fine"])
     print(f"step_post: slowest to 5 mV is {coarse['from']} to {coarse['to']}, "
           f"to 0.5 mV is {fine['from']} to {fine['to']}")
@@ -131,6 +134,13 @@ def main():
         print("step_post: a step was not within 0.5 mV by the next edge, "
               "so t_settle_fine_ns is a lower bound", file=sys.stderr)
     print(f"t_settle_ns = {coarse['coarse'] * 1e9:.1f}")
+
+    # Settling to a tenth of a step sets the search's wait before each trial
+    print(f"step_post: slowest to 2.5 mV is {tenth['from']} to {tenth['to']}")
+    if not all(s["tenth_ok"] for s in steps):
+        print("step_post: a step was not within 2.5 mV by the next edge, "
+              "so t_settle_tenth_ns is a lower bound", file=sys.stderr)
+    print(f"t_settle_tenth_ns = {tenth['tenth'] * 1e9:.1f}")
     print(f"t_settle_fine_ns = {fine['fine'] * 1e9:.1f}")
 
     for code in CODES:

@@ -15,18 +15,20 @@ so every cell then writes at the lowest safe word-line level with read stability
 ## Block diagram
 
 ```
- CLK RST_N ADDR DIN WE EN  EXT_WL SCOPE_LO/HI            VREF 0.30 V      VDD_WL pin
-   |   |    |    |  |  |     |       |                      |                 ^
- +-v---v----v----v--v--v-----v-------v------+      +--------v-----------------+---------+
- | wlvm_ctrl (SystemVerilog in d_cosim)     |      | vddwl_reg: ota5t drives a PMOS     |
- | port registers, user/search mux, search  |----->| pass, Miller Cc + Rz, 10 pF, 40 uA |
- +--+---------+--------+---------+----------+ code | bleed set by VREF over an rppd,    |
-    | row     | col    | wdata   | wr, acc, tog    | wl_ladder (16 rppd taps)           |
-    |         |        |         |                 +-----------------+------------------+
- +--v------------+     |         |                                   | VDD_WL
- | row_decoder,  |  timing: access latch on tog, precharge, word-line |
- | wl_driver on  |  enable, write pulse, SAE from a replica bit line  |
- | VDD_WL        |==> WL[15:0] <--------------------------------------+
+ CLK RST_N   EXT_WL SCOPE_LO/HI          ADDR DIN WE EN        VREF 0.30 V       VDD_WL pin
+   |   |       |       |                    |   |  |  |            |                  ^
+ +-v---v-------v-------v-----------+        |   |  |  |   +--------v------------------+---------+
+ | wlvm_ctrl (SystemVerilog in     |        |   |  |  |   | vddwl_reg: ota5t drives a PMOS      |
+ | d_cosim): search, code, compare |-- code ---------------->| pass, Miller Cc + Rz, 10 pF, 40 uA  |
+ +--+------------------------------+        |   |  |  |   | bleed set by VREF over an rppd,     |
+    | row, col, wdata, wr, acc    +---------v---v--v--v-+ | wl_ladder (16 rppd taps)            |
+    +---------------------------->| in_mux (search until |  +-----------------+-------------------+
+                                  | CAL_DONE), port_latch|                    | VDD_WL
+                                  +----------+-----------+                    |
+ +---------------+  timing: access from CLK and latched acc, latch enables,  |
+ | row_decoder,  |  precharge, word-line enable, write pulse, SAE from a     |
+ | wl_driver on  |  replica bit line                                          |
+ | VDD_WL        |==> WL[15:0] <---------------------------------------------+
  +---------------+   +----------------------------------------------------------+
                      | sram_array 16x16 sram_cell, precharge per column pair     |
                      | colmux2 per I/O bit                                       |
@@ -41,62 +43,62 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from `signoff sim signoff/moswlvm.toml macro --corner C` at each corner on commit
-bc7cc41 (the 13 runs that the locked rows need, run at once on 8 cores), one figure a run in the
-order tt, ss_cold, ff_hot, sf_cold, fs_hot, two samples each (read access: -20 C twice, then 85 C
-twice). The periphery and regulator are schematic, and the cell and precharge are extracted. Every
-run finished. A dash marks a run that gave no figure.
+Macro figures are from the clean-clone `.ci/run` of commit fa0879a, whose `signoff run
+signoff/moswlvm.toml` ran the 13 macro runs that the locked rows need at once on 8 cores, together
+with the other benches. The periphery and regulator are schematic, and the cell and precharge are
+extracted. Since the access inputs are latched in the periphery, most runs with mismatch stop with
+"timestep too small" at a clock edge of the search (doc/design_notes.md, Macro bench), and a run that
+stopped gives no figure (a dash). The runs are listed in the order tt (no mismatch), tt 1, tt 2,
+ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 
-| row | figure | limit | result | corner (samples) | view |
-|---|---|---|---|---|---|
-| function_tt | macro.bit_errors | 0 | 0 | tt, no mismatch | extracted cell, schematic periphery |
-| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.248 mW | tt, no mismatch | same |
-| function | macro.bit_errors | 0 | 0 in all ten runs | 5 corners x 2 | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 43.4, 28.8, 38.4, 21.5, -, -, 30.3, 41.2, 38.8, 24.0 mV | 5 corners x 2 | same |
-| read_access | macro.t_read_ns | <= 3.5 ns | 2.71, 2.66, 2.74, 2.66 ns | ss_cold at -20 and 85 C x 2 | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 80.2, 87.9, 90.0, 50.8, 112.2, 92.0, 95.1, 60.2, 90.4, 53.2 mV | 5 corners x 2 | same |
-| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 311, 297, 507, 491, 218, 213, 238, 233, 408, 383 ps | 5 corners x 2 | same |
-| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.19, 0.14, 0.21, 0.21, 0.13, 0.11, 0.11, 0.11, 0.27, 0.28 ns | 5 corners x 2 | same |
+| row | figure | limit | result | view |
+|---|---|---|---|---|
+| function_tt | macro.bit_errors | 0 | 0 | extracted cell, schematic periphery |
+| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.266 mW | same |
+| function | macro.bit_errors | 0 | 0, -, 0, 0, -, -, -, -, -, -, 0, - (unmet: runs stop) | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, -, 32.0, 36.3, -, -, -, -, -, -, 27.1, - mV | same |
+| read_access | macro.t_read_ns | <= 3.5 ns | 2.08 and 1.98 ns at ss_cold, - and - at ss_hot (1.31 ns at tt) | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 98.0 (tt), 90.2 (tt 1), 105.0 and 91.2 (ss_cold), 86.8 mV (fs_hot 1) where runs finished | same |
+| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4467 ps where runs finished | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.18 to 0.30 ns where runs finished | same |
 
-At ff_hot the regulator hardly follows the sweep's VREF steps, no cell failed in either sample, and
-the post script prints no margin there (signoff/pending, cal_margin and reg_level).
+In every finished run the search outputs reached the port latches at least 8.27 ns before they closed
+and held 1.05 ns after, the user port had at least 4.8 ns of setup and 4.9 ns of hold as the bench drives it,
+and the latches reopened 215 to 374 ps after the later of WLEN and WE_P. A finished run with mismatch
+took 900 to 988 s of CPU (search 686 to 709 s, user test 47 to 62 s, sweep 165 to 221 s over 4 or 5
+levels) and the run without mismatch 760 s, all under the CI's full load, against the 600 s budgeted
+(signoff/pending, macro_budget).
 
 The other rows, from the runs named beside them:
 
 | row | figure | limit | result | corner | run | view |
 |---|---|---|---|---|---|---|
-| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 237.1, 230.4, 208.0, 336.8, 132.5 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` | extracted cell |
-| array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml` | extracted array |
-| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 61.1, 62.5, 85.7, 64.5, 61.8 deg | tt, ss_cold, ff_hot, sf_cold, fs_hot | `make bench BENCH=reg_loop CORNER=C` | schematic |
-| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 150.9, 234.7, 166.5, 133.6, 262.6 ns | same | `make bench BENCH=reg_step CORNER=C` | schematic |
-| reg_startup | reg_start.t_start_ns | <= 1000 ns | 178.2, 362.3, 28.3, 144.3, 312.4 ns | same | `make bench BENCH=reg_start CORNER=C` | schematic |
-| reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 74.2, 23.9, 12.2 mV | same | `make bench BENCH=reg_step CORNER=C` | schematic |
-| sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt | `signoff sim signoff/moswlvm.toml sa_offset --corner tt --samples 30` | schematic |
-| model_agreement | model.thr_mean_error_mv | <= 30 mV | 14.6, 1.3, 15.0, 2.2, 14.5, 0.1, 15.4, 1.4, 14.4, 0.7 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot; samples 1 and 2) | 5 corners x 2 samples | `signoff sim signoff/moswlvm.toml model --corner C` | model against the bench's own direct sweep (extracted cell, schematic periphery) |
-| fail_bits_64k (stretch) | model.fail_bits_64k | <= 0.1 | 0.0032, 0.0044, 0.0053, 0.0004, 0.0048, 0.0027, 2.51, 0.49, 0.0035, 0.0011 (missed at sf_cold) | same | same | model |
-| logic_bench | logic.failures | 0 | 0 of 5691 checks | none (Icarus) | `signoff sim signoff/moswlvm.toml logic` | logic |
+| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 132.5 mV worst (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` in the CI of fa0879a | extracted cell |
+| array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml`, same CI | extracted array |
+| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 61.1, 62.5, 64.7, 85.7, 64.5, 61.8 deg | tt, ss_cold, ss_hot, ff_hot, sf_cold, fs_hot | `signoff run signoff/moswlvm.toml`, same CI | schematic |
+| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 150.9, 234.6, 294.6, 166.5, 133.6, 262.3 ns | same | same | schematic |
+| reg_startup | reg_start.t_start_ns | <= 1000 ns | 179.1, 365.2, 398.4, 30.3, 145.8, 313.7 ns | same | same | schematic |
+| reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.5, 16.0, 74.2, 23.9, 12.3 mV (unmet at ss_hot, ff_hot, sf_cold) | same | same | schematic |
+| sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt, 30 samples | same | schematic |
+| model_agreement | model.thr_mean_error_mv | <= 30 mV | 5.91, 1.31, 5.78, 2.11, 5.45, 0.77, -, 0.13, 5.95, 1.99 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot; samples 1 and 2; sf_cold sample 1 stopped) | 5 corners x 2 samples | same | model against the bench's own direct sweep (extracted cell, schematic periphery) |
+| fail_bits_64k (stretch) | model.fail_bits_64k | <= 0.1 | 0.0037, 0.0010, 0.0013, 0.0033, 0.0048, 0.0027, -, 0.49, 0.0035, 0.0034 (missed at sf_cold) | same | same | model |
+| logic_bench | logic.failures | 0 | 0 of 5374 checks | none (Icarus) | same | logic |
 | logic_reset | logic.x_after_reset | 0 | 0 | none (Icarus) | same | logic |
-| logic_setup_slack | flow.setup_slack_ns | >= 0 ns | 0.199 ns (slow; 0.556 ns fast) | slow and fast Liberty, 5 % derate | `signoff sim signoff/moswlvm.toml flow` | routed controller, extracted RC |
-| logic_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.102 ns (fast; 0.327 ns slow) | same | same | same |
+| logic_setup_slack | flow.setup_slack_ns | >= 0 ns | 2.950 ns | slow and fast Liberty, 5 % derate | same | routed controller, extracted RC |
+| logic_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.086 ns (fast) | same | same | same |
 | logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
-The `.ci/run` of 9f2433b on a clean clone exited 1 after 6071 s on 8 cores (101 minutes wall, 706
-CPU minutes): 217 tests passed, signoff/sram_array.toml and signoff/sram_cell.toml ended SIGNOFF
-PASS, and signoff/moswlvm.toml ended SIGNOFF FAIL on one item alone, the planted column-mux fault,
-which stops the model bench instead of moving its figure and so was not counted as caught. Every
-spec row that failed there was on the pending list, and the model, logic and flow figures above are
-the ones it printed. The fault was then taken out of signoff/moswlvm.toml and listed in
-signoff/pending (fault_circuit_model). The whole .ci/run was not run again on that change: a
-`signoff run signoff/moswlvm.toml --only faults` on a clean clone first reruns every spec row, so it
-was stopped, and the result of the change is not yet shown by a run. A model-bench run
-took 1113 s of CPU on average in that CI (fit up to 348 s, direct sweep up to 863 s) and a macro run
-up to 3942 s (signoff/pending, macro_budget). reg_ext_current (project row, EXT_WL high): 0.012, 0.0005, 0.32, 0.006 and 0.126 uA at tt,
-ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/moswlvm.toml reg_ext --corner C`, schematic).
+The `.ci/run` of fa0879a on a clean clone with an empty HOME exited 1 after 3478 s on 8 cores (58
+minutes wall) and printed 362.5 CPU minutes: 270 tests passed, sram_cell and sram_array ended SIGNOFF
+PASS, and moswlvm ended SIGNOFF FAIL with every failing row on the pending list except
+model_agreement, whose sf_cold sample-1 run stopped in the model's direct sweep. That row was then
+added to signoff/pending, and the whole .ci/run was not run again on that change, which touches no
+source. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
+CI, schematic).
 
 The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
-Liberty, 100 MHz) places 515 cells on a 25,910 um2 die (15,154 um2 core) and routes them without a
-violation. `signoff sim signoff/moswlvm.toml flow` took 100 s of wall time and 123 s of CPU on two
-threads, and `python3 flow/run_flow.py --cores 1` took 115 s of wall time (120 s of CPU).
+Liberty, 100 MHz) places 458 cells on a 24,787 um2 die (14,747 um2 core) and routes them without a
+violation. In the CI of fa0879a it took 88 s of wall time and 98.5 s of CPU on two threads.
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
 their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.
@@ -108,9 +110,9 @@ their reasons. The crossings of the operating ranges are recorded in doc/crossin
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog in | 0.30 V reference |
 | CLK | in | 100 MHz nominal, 50 % duty |
-| RST_N | in | power-on reset, low for at least 1 us after VDD is in range; the search starts when it rises |
+| RST_N | in | power-on reset, low for at least 1 us after VDD is in range, while the regulator starts at code 15; the search starts when it rises |
 | ADDR[4:0] | in | ADDR[4:1] row, ADDR[0] column of each pair |
-| DIN[7:0], WE, EN | in | write data, write enable, access enable, registered on the rising edge |
+| DIN[7:0], WE, EN | in | write data, write enable, access enable, latched in the periphery at the rising edge of CLK (setup and hold in doc/datasheet.md) |
 | DOUT[7:0] | out | read data, valid in the cycle of the read and held until the next read |
 | CAL_DONE, CAL_ERR, CODE[3:0] | out | search finished, search failed, locked code |
 | EXT_WL | in | 1 turns the regulator, pass device and bleed off, so that VDD_WL comes from its pin and no search runs |
@@ -121,13 +123,17 @@ I/O bit b uses columns 2b and 2b+1. The search pattern is the checkerboard P(r,c
 
 ## Power-up search
 
-While RST_N is low the code is 15. After RST_N rises the controller waits 128 cycles, writes P to
-every word in scope at code 15 and reads it back, writing a failing word once more before it raises
-CAL_ERR. Each trial at code c waits N_SETTLE = 60 cycles, then writes ~P, reads it, writes P and
-reads it, all at code c. A binary search over the codes finds c*, the lowest passing code, in four
+While RST_N is low the code is 15 and the regulator starts. After RST_N rises the controller waits
+N_START = 4 cycles, writes P to every word in scope at code 15 and reads it back, writing a failing
+word once more before it raises CAL_ERR. Each trial at code c waits N_SETTLE = 40 cycles (the rail
+settles to a tenth of a step in 365 ns at ss_hot, the slowest corner), then writes ~P, reads it,
+writes P and reads it, all at code c. A binary search over the codes finds c*, the lowest passing code, in four
 trials, with a fifth at code 15 only when all four failed. The lock is code 0 for c* = 0, c* + 1
 otherwise, and code 15 with CAL_ERR when c* = 15 or nothing passed. CAL_DONE rises N_SETTLE cycles
-after the lock, and the port then belongs to you. A search over one row takes 466 cycles from RST_N.
+after the lock, and the port then belongs to you from the next rising edge. Every access that the
+controller issues passes the same latches as the port, so it runs one cycle after the controller's
+edge, and its read data is compared at the edge after that. A search over one row takes 248 cycles
+from RST_N.
 
 ## Running it
 
@@ -136,8 +142,8 @@ the project builds against the locked limits in signoff/moswlvm.limits.toml. Its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending. The project also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys,
 KLayout, Magic and Netgen (for the drawn core's checks) and the IHP SG13G2 kit under $PDK_ROOT.
-scripts/setup.sh installs the Python packages that the scripts import (numpy, pytest and, where
-python3 lacks it, klayout).
+scripts/setup.sh installs the Python packages that the scripts import (numpy, pytest, matplotlib
+and, where python3 lacks it, klayout).
 
 On a fresh machine, run the macro bench at the typical corner:
 
@@ -156,7 +162,7 @@ signoff/moswlvm.toml (the macro, kind models), signoff/sram_cell.toml and signof
 same script as the flow bench), `make maps` draws the logic bench's threshold maps from the model's
 committed tt fit (tests/cases/model_fit_tt.json, written by model/model_bench.py at tt, sample 1),
 and `make plots OUT=build/signoff/moswlvm` draws the datasheet's plots from a sign-off run's outputs
-(it needs matplotlib, which CI does not install because it draws no plots).
+(with matplotlib, which scripts/setup.sh installs because the tests draw every plot once).
 
 `make layout` draws build/gds/sram_cell.gds, precharge.gds and sram_array.gds from the KLayout
 scripts in layout/, and `make rules` measures LU.b and the wide-line spacing rules on them with

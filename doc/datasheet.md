@@ -12,18 +12,20 @@ the lowest safe word-line level, which keeps the read margin as large as the cel
 ## Block diagram
 
 ```
- CLK RST_N ADDR DIN WE EN  EXT_WL SCOPE_LO/HI            VREF 0.30 V      VDD_WL pin
-   |   |    |    |  |  |     |       |                      |                 ^
- +-v---v----v----v--v--v-----v-------v------+      +--------v-----------------+---------+
- | wlvm_ctrl (SystemVerilog in d_cosim)     |      | vddwl_reg: ota5t drives a PMOS     |
- | port registers, user/search mux, search  |----->| pass, Miller Cc + Rz, 10 pF, 40 uA |
- +--+---------+--------+---------+----------+ code | bleed set by VREF over an rppd,    |
-    | row     | col    | wdata   | wr, acc, tog    | wl_ladder (16 rppd taps)           |
-    |         |        |         |                 +-----------------+------------------+
- +--v------------+     |         |                                   | VDD_WL
- | row_decoder,  |  timing: access latch on tog, precharge, word-line |
- | wl_driver on  |  enable, write pulse, SAE from a replica bit line  |
- | VDD_WL        |==> WL[15:0] <--------------------------------------+
+ CLK RST_N   EXT_WL SCOPE_LO/HI          ADDR DIN WE EN        VREF 0.30 V       VDD_WL pin
+   |   |       |       |                    |   |  |  |            |                  ^
+ +-v---v-------v-------v-----------+        |   |  |  |   +--------v------------------+---------+
+ | wlvm_ctrl (SystemVerilog in     |        |   |  |  |   | vddwl_reg: ota5t drives a PMOS      |
+ | d_cosim): search, code, compare |-- code ---------------->| pass, Miller Cc + Rz, 10 pF, 40 uA  |
+ +--+------------------------------+        |   |  |  |   | bleed set by VREF over an rppd,     |
+    | row, col, wdata, wr, acc    +---------v---v--v--v-+ | wl_ladder (16 rppd taps)            |
+    +---------------------------->| in_mux (search until |  +-----------------+-------------------+
+                                  | CAL_DONE), port_latch|                    | VDD_WL
+                                  +----------+-----------+                    |
+ +---------------+  timing: access from CLK and latched acc, latch enables,  |
+ | row_decoder,  |  precharge, word-line enable, write pulse, SAE from a     |
+ | wl_driver on  |  replica bit line                                          |
+ | VDD_WL        |==> WL[15:0] <---------------------------------------------+
  +---------------+   +----------------------------------------------------------+
                      | sram_array 16x16 sram_cell, precharge per column pair     |
                      | colmux2 per I/O bit                                       |
@@ -39,9 +41,9 @@ the lowest safe word-line level, which keeps the read margin as large as the cel
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREF | analog in | 0.30 V reference, which sets the regulator's bias currents |
 | CLK | in | 100 MHz, 50 % duty |
-| RST_N | in | power-on reset, low for at least 1 us after VDD is in range. The search starts when it rises. |
+| RST_N | in | power-on reset, low for at least 1 us after VDD is in range, while the regulator starts at code 15. The search starts when it rises. |
 | ADDR[4:0] | in | ADDR[4:1] selects the row and ADDR[0] the column of each pair |
-| DIN[7:0], WE, EN | in | write data, write enable and access enable, registered on the rising edge |
+| DIN[7:0], WE, EN | in | write data, write enable and access enable, latched at the rising edge of CLK |
 | DOUT[7:0] | out | read data, valid in the cycle of the read and held until the next read |
 | CAL_DONE, CAL_ERR, CODE[3:0] | out | search finished, search failed, locked code |
 | EXT_WL | in | 1 turns the regulator, pass device and bleed off. VDD_WL then comes from its pin and no search runs. |
@@ -65,19 +67,39 @@ with VREF.
 
 ## Access timing
 
-The controller registers ADDR, DIN, WE and EN on the rising edge of CLK and starts an access when EN
-is high. Precharge is released and the decoder settles before the word line of the addressed row rises
+ADDR, DIN, WE and EN pass latches in the macro's periphery that are open while CLK is low and close
+at its rising edge. An access starts from that edge when the latched EN is high, so no logic of the
+controller sits in your access. Precharge is released and the decoder settles before the word line of the addressed row rises
 to VDD_WL. In a write, the write driver pulls one bit line of each selected pair to ground while the
 word line is high, and the word line falls after the falling clock edge. In a read, the sense
 amplifiers fire (SAE) from a replica bit line once the bit-line split covers the sense budget, the word
 line falls right after SAE, and the output latch holds DOUT. Precharge turns on again at the falling
-edge. You can therefore take DOUT on the next rising edge. After CAL_DONE the controller passes ADDR and DIN to the row and
-column path on every rising edge, even while EN is low. No access starts then, but you should hold
-them steady between accesses to save power.
+edge. You can therefore take DOUT on the next rising edge. The ADDR, DIN and WE latches close only
+for an access and reopen after the word line and the write pulse have ended, so you may change the
+port at the falling edge even during a write. Between accesses they stay open, and ADDR then moves
+the decoder, so hold the port steady to save power.
+
+The port's setup and hold times are referred to the CLK pin (port bench, `signoff sim
+signoff/moswlvm.toml port --corner C`, schematic periphery, one column; a negative setup means the
+input may arrive after the edge). Driven from the falling edge, as the macro bench drives it, the
+port had 4.8 ns of setup and 4.9 ns of hold in every macro run that finished in the clean-clone CI
+run of fa0879a.
+
+| corner | ADDR setup / hold | DIN, WE setup / hold | EN setup / hold |
+|---|---|---|---|
+| tt | -0.041 / 0.121 ns | -0.061 / 0.121 ns | 0.179 / -0.039 ns |
+| ss_cold | -0.051 / 0.171 ns | -0.071 / 0.171 ns | 0.299 / -0.069 ns |
+| ff_hot | -0.031 / 0.101 ns | -0.061 / 0.101 ns | 0.119 / -0.019 ns |
+| sf_cold | -0.021 / 0.101 ns | -0.061 / 0.101 ns | 0.139 / -0.019 ns |
+| fs_hot | -0.061 / 0.151 ns | -0.081 / 0.151 ns | 0.229 / -0.059 ns |
+
+The access after the one in which CAL_DONE rises is the first that the port can make, because
+CAL_DONE switches the input mux through a latch of the same kind.
 
 The table gives the 50 % crossings after the rising clock edge for the user test at tt without
 mismatch, with VDD_WL locked at code 6 (0.759 V). They were taken from the macro waveform of the
-clean-clone CI run of bc7cc41.
+clean-clone CI run of bc7cc41, before the port latches, when an access started about 0.6 ns after
+the edge, on the controller's tog output. They have not been measured again.
 
 | event | read | write |
 |---|---|---|
@@ -86,23 +108,35 @@ clean-clone CI run of bc7cc41.
 | DOUT valid | 1.90 to 1.92 ns | |
 | word line falls | 2.07 ns | 5.52 ns |
 
-Read access (clock edge to sense output) is 1.92 ns at tt, and 2.66 to 2.74 ns at ss_cold (1.08 V,
--20 and 85 C, two mismatch samples each) against the specification's 3.5 ns.
+With the port latches, read access (clock edge to sense output) is 1.31 ns at tt without mismatch
+and 2.08 and 1.98 ns at ss_cold (1.08 V, -20 C, two mismatch samples) against the specification's
+3.5 ns, in the clean-clone CI run of fa0879a. Both runs at ss_hot stopped in the simulator before the
+user test (signoff/pending, read_access).
 
 ## Power-up search
 
-While RST_N is low the code is 15 (0.975 V). After RST_N rises the controller waits 128 cycles for the
-regulator to start, then writes P to every word in scope at code 15 and reads it back. A word that
-fails is written once more, and a second failure raises CAL_ERR. Each trial at code c waits 60 cycles
-for the rail to settle, then writes ~P, reads it, writes P and reads it, all at code c. A binary search
+While RST_N is low the code is 15 (0.975 V) and the regulator starts, which takes at most 398 ns
+(reg_start at ss_hot), well inside the 1 us that RST_N stays low. After RST_N rises the controller
+waits N_START = 4 cycles, then writes P to every word in scope at code 15 and reads it back. A word
+that fails is written once more, and a second failure raises CAL_ERR. Each trial at code c waits
+N_SETTLE = 40 cycles for the rail to settle, then writes ~P, reads it, writes P and reads it, all at
+code c. N_SETTLE covers the slowest settling to a tenth of a step, 364.9 ns at ss_hot (reg_step,
+schematic). A binary search
 finds c*, the lowest passing code, in four trials, with a fifth at code 15 only when all four failed.
 The lock is code 0 for c* = 0 and c* + 1 otherwise. When c* = 15 or nothing passed, the code stays 15
-and CAL_ERR is raised. CAL_DONE rises 60 cycles after the lock, and from then on the port is yours.
+and CAL_ERR is raised. CAL_DONE rises 40 cycles after the lock, and from then on the port is yours.
 
-The search takes 430 + 36 R cycles for R rows in scope (466 cycles, or 4.66 us at 100 MHz, for one
-row, and 1006 cycles for the whole array). A fifth trial adds 60 + 8 R cycles and a retried word adds
-two. The controller ignores ADDR, DIN, WE and EN until CAL_DONE is high, and the search overwrites
-every row in scope, so write your data after CAL_DONE.
+The search's accesses pass the same input latches as yours, so each runs in the cycle after the
+controller's edge, and the controller compares a read's data at the edge after that. The search takes
+210 + 38 R cycles for R rows in scope (248 cycles, or 2.48 us at 100 MHz, for one row, and 818 cycles
+for the whole array). A fifth trial adds 41 + 8 R cycles and a retried word adds three. The port is
+not connected until CAL_DONE, and the search overwrites every row in scope, so write your data after
+CAL_DONE.
+
+These values changed from the first design: N_START from 128 to 4 cycles, because RST_N is held low
+for 1 us while the regulator starts, N_SETTLE from 60 to 40 cycles, because a tenth of a step (2.5 mV)
+is what the margin window needs rather than 0.5 mV, and one check cycle after each word's first read
+and after each trial, for the latency of the input latches.
 
 The lock lies one to two steps (nominally 25 to 50 mV) above the weakest cell's write threshold, and
 the specification asks for 10 to 55 mV.
@@ -123,7 +157,7 @@ bc7cc41.*
 
 The search covers the rows from SCOPE_LO to SCOPE_HI, and 0 and 15 cover the whole array. The pins are
 sampled while the controller waits after reset, so they must be stable from the rise of RST_N for at
-least 128 cycles. A scope with SCOPE_LO above SCOPE_HI wraps past row 15 to row 0. A narrow scope
+least 6 cycles. A scope with SCOPE_LO above SCOPE_HI wraps past row 15 to row 0. A narrow scope
 shortens the search, but the lock then holds only for the rows in scope, and a weaker cell outside it
 may fail to write at the locked level.
 
@@ -181,36 +215,38 @@ compared with theirs. At tt the fit gives thr0 = 720.6 mV, s_PG = 1.03, s_PU = -
 
 ## Results
 
-The macro, regulator and drawn-core figures below are from the clean-clone CI run of commit bc7cc41,
-which ran `signoff run` on each configuration: moswlvm (the macro) ended SIGNOFF OPEN, and sram_cell
-and sram_array ended SIGNOFF PASS. The model, logic and flow figures are from `signoff sim` of their
-benches on commit 9f2433b, which changes none of the circuits that the other rows simulate. A macro row is simulated on the macro view, which holds the extracted bit cell and precharge and
-a schematic periphery. A row shown as unmet is listed in signoff/pending with its reason.
+Every figure below is from the clean-clone CI run of commit fa0879a, which ran `signoff run` on each
+configuration: moswlvm (the macro) ended SIGNOFF FAIL on rows that are listed as open, and sram_cell
+and sram_array ended SIGNOFF PASS. A macro row is simulated on the macro view, which holds the
+extracted bit cell and precharge and a schematic periphery. Since the access inputs are latched in
+the periphery, most macro runs with mismatch stop in the simulator before they give a figure, so
+those rows show the runs that finished and stay open. A row shown as unmet is listed in
+signoff/pending with its reason.
 
 | row | limit | worst figure | corner | view | run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt, no mismatch | macro view | moswlvm |
-| function | 0 bit errors | 0 in all 10 runs | 5 corners x 2 samples | macro view | moswlvm |
-| cal_margin | 10 to 55 mV | unmet: no figure at ff_hot, where no cell failed down to 730.5 and 782.3 mV; 21.5 to 43.4 mV in the other 8 runs | 5 corners x 2 samples | macro view | moswlvm |
-| read_access | <= 3.5 ns | 2.74 ns | ss_cold at 85 C, sample 1 | macro view | moswlvm |
-| analog_power | <= 0.6 mW | 0.248 mW | tt, no mismatch | macro view | moswlvm |
+| function | 0 bit errors | open: 0 in the 4 runs that finished, 6 runs stopped | 5 corners x 2 samples | macro view | moswlvm |
+| cal_margin | 10 to 55 mV | open: 27.1 to 36.5 mV in the 4 runs that finished | 5 corners x 2 samples | macro view | moswlvm |
+| read_access | <= 3.5 ns | open: 2.08 ns (ss_cold, sample 1), both ss_hot runs stopped | ss_cold and ss_hot x 2 | macro view | moswlvm |
+| analog_power | <= 0.6 mW | 0.266 mW | tt, no mismatch | macro view | moswlvm |
 | rsnm | >= 120 mV, mean - 3 sigma | 132.5 mV | fs_hot, 30 samples | extracted cell | sram_cell |
 | array_leakage | <= 1 uA | 0.349 uA | ff_hot | extracted array | sram_array |
 | reg_phase_margin | >= 50 deg | 61.1 deg | tt | schematic | moswlvm |
-| reg_settling | <= 300 ns | 262.3 ns | fs_hot | schematic | moswlvm |
-| reg_startup | <= 1000 ns | 365.2 ns | ss_cold | schematic | moswlvm |
-| model_agreement | <= 30 mV | 15.4 mV | sf_cold, sample 1 (0.1 to 15.4 mV over the ten runs) | model against its own direct sweep (extracted cell, schematic periphery) | moswlvm |
-| logic_bench | 0 failures | 0 of 5691 checks | no corner | logic in Icarus | moswlvm |
+| reg_settling | <= 300 ns | 294.6 ns | ss_hot | schematic | moswlvm |
+| reg_startup | <= 1000 ns | 398.4 ns | ss_hot | schematic | moswlvm |
+| model_agreement | <= 30 mV | open: 5.95 mV (fs_hot, sample 1), sf_cold sample 1 stopped | 5 corners x 2 samples | model against its own direct sweep (extracted cell, schematic periphery) | moswlvm |
+| logic_bench | 0 failures | 0 of 5374 checks | no corner | logic in Icarus | moswlvm |
 | logic_reset | 0 unknown outputs | 0 | no corner | logic in Icarus | moswlvm |
-| logic_setup_slack | >= 0 ns | 0.199 ns | slow Liberty (0.556 ns fast), 5 % derate | routed controller | moswlvm |
-| logic_hold_slack | >= 0 ns | 0.102 ns | fast Liberty (0.327 ns slow), 5 % derate | routed controller | moswlvm |
+| logic_setup_slack | >= 0 ns | 2.950 ns | slow and fast Liberty, 5 % derate | routed controller | moswlvm |
+| logic_hold_slack | >= 0 ns | 0.086 ns | fast Liberty, 5 % derate | routed controller | moswlvm |
 | logic_route | 0 violations | 0 | no corner | routed controller | moswlvm |
 | sense_offset (stretch) | <= 8 mV, sigma | 5.05 mV | tt, 30 samples | schematic | moswlvm |
-| fail_bits_64k (stretch) | <= 0.1 | unmet: 2.51 (0.49 in sample 2) | sf_cold, sample 1 (0.0004 to 0.0053 at the other corners) | model | moswlvm |
-| reg_level (project) | <= 15 mV | unmet: 74.2 mV (23.9 mV at sf_cold, 11.4 to 12.5 mV elsewhere) | ff_hot | schematic | moswlvm |
-| sense_split (project) | >= 50.3 mV | 50.8 mV | ss_cold, sample 2 | macro view | moswlvm |
-| input_interlock (project) | >= 50 ps | 213 ps | ff_hot, sample 2 | macro view | moswlvm |
-| wl_rise (project) | <= 1 ns | 0.28 ns | fs_hot, sample 2 | macro view | moswlvm |
+| fail_bits_64k (stretch) | <= 0.1 | unmet: 0.49 | sf_cold, sample 2 (0.0010 to 0.0048 at the other corners) | model | moswlvm |
+| reg_level (project) | <= 15 mV | unmet: 74.2 mV (23.9 mV at sf_cold, 16.0 mV at ss_hot, 11.4 to 12.5 mV elsewhere) | ff_hot | schematic | moswlvm |
+| sense_split (project) | >= 50.3 mV | open: 86.8 mV (fs_hot, sample 1) in the runs that finished | all corners x 2 | macro view | moswlvm |
+| input_interlock (project) | >= 50 ps | open: 4083 ps in the runs that finished | all corners x 2 | macro view | moswlvm |
+| wl_rise (project) | <= 1 ns | open: 0.30 ns in the runs that finished | all corners x 2 | macro view | moswlvm |
 | reg_ext_current (project) | <= 1 uA | 0.32 uA | ff_hot | schematic | moswlvm |
 
 The regulator level misses its row at ff_hot and sf_cold, because the five-transistor OTA's output

@@ -69,6 +69,22 @@ column and data. The timing block holds tog in a latch that is transparent while
 access starts when tog differs from its held copy. The enable therefore waits for the same path as
 its inputs at every corner, and an idle cycle toggles nothing past that latch.
 
+**The routed controller's outputs came 1.15 ns after CLK, not 0.4 ns.** Its clock tree alone is about
+0.54 ns at the slow corner, and the flow's output budget counted from the mean clock arrival, so it
+credited that tree. A user read that waited for tog would have grown from 2.7 to 3.5 ns at ss_cold.
+The user port and every access input of the search now pass latches in the periphery that close at
+the rising edge of CLK (cells/port_latch.spice), behind a mux that takes the controller's outputs until
+CAL_DONE (cells/in_mux.spice), so no synthesized clock tree sits in any access and tog is gone. An
+access the controller issues at one edge runs in the next cycle, and the controller compares its read
+data one edge later still. The outputs are now constrained from the CLK pin (at most 8.0 ns, at least
+0.3 ns), which made the router add 19 hold-fix delay cells, and the routed delays of 1.23 to 1.81 ns
+reach the macro bench through flow/clock_to_output.txt.
+
+**The d_cosim model with 1 ps of delay.** With each routed delay on its own d_buffer and 1 ps left on
+the d_cosim line, the Icarus shim reported a time reversal at almost every rising edge of the ff_hot
+sample-1 run, each time that ngspice rejected a step just after the edge. The d_cosim line now keeps
+0.4 ns and the d_buffers the rest, and the reversals are gone in the runs since.
+
 ## Regulator
 
 **Five-transistor OTA gain of 28 dB.** The long-channel lv NMOS has an Early voltage of 1.4 to 9 V,
@@ -212,6 +228,49 @@ without a stop: 0 bit errors in all ten runs with mismatch, read access 2.66 to 
 (-20 and 85 C), split at SAE 50.8 to 112.2 mV, interlock 213 to 509 ps and word-line rise 0.11 to
 0.28 ns. Their CPU times under that load were 2087 to 4667 s with mismatch and 1630 s without. The clean-clone
 CI of bc7cc41 repeated every figure, at 1245 to 3955 s with mismatch and 902 s without.
+
+**The step guard fired only in the first microsecond.** XSPICE's d_osc, once at its 1 MHz rest rate,
+schedules its next edge up to 0.5 us ahead and does not move that edge when its control rises. A
+standalone deck (word line low for 400 ns, then 5 ns pulses) gives no guard edge in any pulse, and in
+the macro run at tt the first two writes (100 and 130 ns) held 236 and 245 time points while the word
+line was high, and every later write 40 to 71, with steps up to 1.3 ns. With N_START at 128 cycles the
+first write came at 1.3 us, so every earlier macro run ran without a working guard, and the runs that
+finished did so without it. The guard is taken out of the macro bench. A guard that worked would cost
+about 170 points a write, about 250 s of CPU a run.
+
+**A latch enable that toggled every cycle doubled the cost of an idle cycle.** The first cut closed
+all 16 port latches at every rising edge, through two NOR3 gates and a buffer that switch about 0.3 ns
+after the clock's own edge, so each edge's burst of short steps lasted twice as long: 60 time points
+an idle cycle against 37 with the enable held (2.4 s against 1.2 s at tt). A stronger NOR3 pull-up and a
+reordered stack changed nothing, and neither did taking the latches off the enable. The row, column,
+data, wr and CAL_DONE latches now close only for an access, on NOR(new, WLEN, WE_P), and acc alone has
+a latch on the clock. An idle cycle takes 45 points (1.3 s with the machine idle).
+
+**Mismatch runs stop at clock edges since the port latches.** In `signoff sim signoff/moswlvm.toml
+macro` at every corner, six of the nine mismatch runs that got that far stopped with "timestep too
+small" in the search's trials, each at the start of a clock edge (for example 1.07 us at sf_cold). A
+copy of the sf_cold sample-1 deck that saved the row, bit lines and periphery showed a quiet circuit at
+the stop: every storage node at a rail, no word line high, the latches settled. The step after the
+edge fails, and so does every shorter one down to 6e-21 s. Each of these moved the stops without
+removing them: chgtol of 1e-15, reltol of 5e-4, trapezoidal integration, itl4 of 1000, KLU, rshunt of
+1 GOhm (worse, the operating point then took minutes), the full decoder in place of the critical one,
+the acc latch back on the common enable, mismatch off in the latches and muxes, and a smooth tanh
+clock (stops mid-cycle at 98 ns instead). A maximum step of 1 ns let three of four stopping decks
+through and stopped the fourth at 1.55 us, at about 1.5 times the CPU time. The cause is not found,
+so the macro rows that the stopping runs feed are in signoff/pending. In the clean-clone CI of fa0879a
+eight of the twelve mismatch runs stopped or ran out of time (tt sample 2, both ss_hot, both ff_hot,
+both sf_cold, fs_hot sample 2), and the four that finished gave 0 bit errors, read access of 2.08 and
+1.98 ns at ss_cold and margins of 27.1 to 36.5 mV. One model run (sf_cold sample 1) stopped the same
+way in the model's direct sweep, which writes through the same timing block.
+
+**The sweep scans coarse, then fine.** A sweep level is one ~P and P pair over both words, 4 writes
+judged on the storage nodes, after 10 idle cycles for the VREF step. Levels fall 7.5 mV at a time from
+the search's lowest passing code. After the first level that fails, the two levels between it and the
+last passing one are judged on the way up, so each threshold is found to 2.5 mV in at most 7 levels,
+and the failing coarse level below them still shows a cell that passes, fails and passes again. No
+restoring write is needed between levels: a cell left holding ~P by a failed P write is tested in the
+failing direction by the next level's P write, and its other direction passed at a lower level. In
+the ss_cold sample-2 run the sweep took 5 levels and 198 s of CPU.
 
 **A scan that finds no threshold prints no margin.** The post script printed the floor of a scan in
 which no cell failed as a margin. It now prints no wl_margin_mv for such a run and says why, so
