@@ -246,7 +246,7 @@ reordered stack changed nothing, and neither did taking the latches off the enab
 data, wr and CAL_DONE latches now close only for an access, on NOR(new, WLEN, WE_P), and acc alone has
 a latch on the clock. An idle cycle takes 45 points (1.3 s with the machine idle).
 
-**Mismatch runs stop at clock edges since the port latches.** In `signoff sim signoff/moswlvm.toml
+**Macro runs stop at clock edges since the port latches.** In `signoff sim signoff/moswlvm.toml
 macro` at every corner, six of the nine mismatch runs that got that far stopped with "timestep too
 small" in the search's trials, each at the start of a clock edge (for example 1.07 us at sf_cold). A
 copy of the sf_cold sample-1 deck that saved the row, bit lines and periphery showed a quiet circuit at
@@ -257,11 +257,34 @@ removing them: chgtol of 1e-15, reltol of 5e-4, trapezoidal integration, itl4 of
 the acc latch back on the common enable, mismatch off in the latches and muxes, and a smooth tanh
 clock (stops mid-cycle at 98 ns instead). A maximum step of 1 ns let three of four stopping decks
 through and stopped the fourth at 1.55 us, at about 1.5 times the CPU time. The cause is not found,
-so the macro rows that the stopping runs feed are in signoff/pending. In the clean-clone CI of fa0879a
-eight of the twelve mismatch runs stopped or ran out of time (tt sample 2, both ss_hot, both ff_hot,
-both sf_cold, fs_hot sample 2), and the four that finished gave 0 bit errors, read access of 2.08 and
-1.98 ns at ss_cold and margins of 27.1 to 36.5 mV. One model run (sf_cold sample 1) stopped the same
-way in the model's direct sweep, which writes through the same timing block.
+so the macro rows that the stopping runs feed are in signoff/pending. One model run (sf_cold sample 1)
+stopped the same way in the model's direct sweep, which writes through the same timing block.
+
+**What the stops are, and what they are not.** Copies of the decks of `signoff sim
+signoff/moswlvm.toml macro --corner sf_cold` and `--corner ss_hot`, run directly with ngspice, give
+these findings. Both sf_cold samples stopped at 110 ns, the start of the second access's rising edge,
+ss_hot sample 1 at 1.553 us, and the run without mismatch at sf_cold at 1.05 us, so the stops are not
+tied to mismatch.
+- With `set ngdebug`, ngspice reports "non-convergence, node vdd is nan" just before the stop: one
+  Newton attempt yields NaN, and every shorter retry starts from it, since the kit's OSDI devices take
+  their bias from the previous iterate. That is why every retry fails down to 6e-21 s.
+- The same deck as one transient without control-section stops (RST_N from a PWL source) stops at the
+  same instant, so the stop-and-resume of the control section is not the cause.
+- The same deck without XSPICE, the controller's outputs replayed as PWL sources from the recorded
+  events, stops at the same instant with "trouble with node vdd", so the cause is in the transistor
+  netlist, not in the bridges or d_cosim.
+- The stop at 110 ns stays where it is with reltol of 1e-4, itl4 of 10, 20 or 10000 (10000 does not
+  finish the step), KLU, cshunt of 1e-17 or 1e-19 F, rshunt of 1e10, gmin of 1e-10 and the decoder's
+  gate loads drawn as capacitors. It moves to a later edge when the clock's rise time is 99.9 or
+  100.1 ps instead of 100 ps, that is when the first step after the edge's breakpoint (a tenth of the
+  rise time) changes by 0.1 %. The failing attempt depends on that exact step, as it would if the
+  Jacobian came close to singular at one step size.
+- Each of these moved the stop to a later time without removing it: the port latches replaced by
+  buffers and the input muxes by wires, the latch feedback as a transmission gate instead of a clocked
+  inverter, 1 fF on the latches' internal stack nodes or on the sense amplifier's tail, and the
+  regulator's rppd resistors as ideal resistors or without their fixed capacitance. Of the rppd
+  resistors, the ladder's and the bias resistor's moved it, the start-up resistor's did not.
+So far no block is shown to be the cause, and the stops stay open.
 
 **The sweep scans coarse, then fine.** A sweep level is one ~P and P pair over both words, 4 writes
 judged on the storage nodes, after 10 idle cycles for the VREF step. Levels fall 7.5 mV at a time from
