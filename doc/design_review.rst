@@ -158,9 +158,12 @@ name their run in the README's table of results.
        that start from the diverged iterate because the kit's OSDI devices have no prediction step.
      - function at every corner with mismatch: 0 bit errors in all ten runs of the clean-clone CI
        of bc7cc41, every run finished. The step guard credited for it turned out to fire only in a
-       run's first microsecond and was removed. With the port latches of DR20 the mismatch runs stop
-       again, now at clock edges with the circuit quiet, and the cause is not found: pending
-       (signoff/pending, function).
+       run's first microsecond and was removed. With the port latches of DR20 the runs stop again,
+       with and without mismatch, now at clock edges with the circuit quiet. Copies of the stopping
+       decks show a Newton attempt that yields NaN and retries that start from it, the same stop in
+       a copy without XSPICE and in one without control-section stops, and a stop that depends on
+       the exact first step after the clock's breakpoint (doc/design_notes.md, Macro bench). The
+       cause is not found: pending (signoff/pending, function).
    * - DR18
      - A correct lock at code 0 could score below 10 mV through the sweep's quantization.
      - moderate

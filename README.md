@@ -43,12 +43,13 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from the clean-clone `.ci/run` of commit fa0879a, whose `signoff run
+Macro figures are from the clean-clone `.ci/run` of commit a56d17b, whose `signoff run
 signoff/moswlvm.toml` ran the 13 macro runs that the locked rows need at once on 8 cores, together
 with the other benches. The periphery and regulator are schematic, and the cell and precharge are
 extracted. Since the access inputs are latched in the periphery, most runs with mismatch stop with
-"timestep too small" at a clock edge of the search (doc/design_notes.md, Macro bench), and a run that
-stopped gives no figure (a dash). The runs are listed in the order tt (no mismatch), tt 1, tt 2,
+"timestep too small" at a clock edge of the search, and two of them (ff_hot 2 and fs_hot 2) fail to
+find the operating point (doc/design_notes.md, Macro bench). A run that stopped gives no figure (a
+dash). The runs are listed in the order tt (no mismatch), tt 1, tt 2,
 ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 
 | row | figure | limit | result | view |
@@ -65,15 +66,15 @@ ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold
 In every finished run the search outputs reached the port latches at least 8.27 ns before they closed
 and held 1.05 ns after, the user port had at least 4.8 ns of setup and 4.9 ns of hold as the bench drives it,
 and the latches reopened 215 to 374 ps after the later of WLEN and WE_P. A finished run with mismatch
-took 900 to 988 s of CPU (search 686 to 709 s, user test 47 to 62 s, sweep 165 to 221 s over 4 or 5
-levels) and the run without mismatch 760 s, all under the CI's full load, against the 600 s budgeted
-(signoff/pending, macro_budget).
+took 731 to 819 s of CPU (search 516 to 542 s, user test 41 to 44 s, sweep 171 to 235 s over 4 or 5
+levels) and the run without mismatch 586 s, all under the CI's full load, against the 600 s budgeted
+(signoff/pending, macro_budget). ss_hot sample 2 ran out of its 50 minutes at 1.94 us of the search.
 
 The other rows, from the runs named beside them:
 
 | row | figure | limit | result | corner | run | view |
 |---|---|---|---|---|---|---|
-| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 132.5 mV worst (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` in the CI of fa0879a | extracted cell |
+| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 132.5 mV worst (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` in the CI of a56d17b | extracted cell |
 | array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml`, same CI | extracted array |
 | reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 61.1, 62.5, 64.7, 85.7, 64.5, 61.8 deg | tt, ss_cold, ss_hot, ff_hot, sf_cold, fs_hot | `signoff run signoff/moswlvm.toml`, same CI | schematic |
 | reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 150.9, 234.6, 294.6, 166.5, 133.6, 262.3 ns | same | same | schematic |
@@ -88,17 +89,15 @@ The other rows, from the runs named beside them:
 | logic_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.086 ns (fast) | same | same | same |
 | logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
-The `.ci/run` of fa0879a on a clean clone with an empty HOME exited 1 after 3478 s on 8 cores (58
-minutes wall) and printed 362.5 CPU minutes: 270 tests passed, sram_cell and sram_array ended SIGNOFF
-PASS, and moswlvm ended SIGNOFF FAIL with every failing row on the pending list except
-model_agreement, whose sf_cold sample-1 run stopped in the model's direct sweep. That row was then
-added to signoff/pending, and the whole .ci/run was not run again on that change, which touches no
-source. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
+The `.ci/run` of a56d17b on a clean clone with an empty HOME exited 0 after 3451 s on 8 cores (58
+minutes wall) and printed 333.1 CPU minutes: 270 tests passed, sram_cell and sram_array ended SIGNOFF
+PASS, and moswlvm ended SIGNOFF OPEN (13 of 21 spec items passed, every failing row on the pending
+list, both planted faults caught). A model run took 17 to 20 minutes. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
 CI, schematic).
 
 The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
 Liberty, 100 MHz) places 458 cells on a 24,787 um2 die (14,747 um2 core) and routes them without a
-violation. In the CI of fa0879a it took 88 s of wall time and 98.5 s of CPU on two threads.
+violation. In the CI of a56d17b it took 98 s of wall time and 105.5 s of CPU on two threads.
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
 their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.

@@ -83,7 +83,7 @@ The port's setup and hold times are referred to the CLK pin (port bench, `signof
 signoff/moswlvm.toml port --corner C`, schematic periphery, one column; a negative setup means the
 input may arrive after the edge). Driven from the falling edge, as the macro bench drives it, the
 port had 4.8 ns of setup and 4.9 ns of hold in every macro run that finished in the clean-clone CI
-run of fa0879a.
+run of a56d17b.
 
 | corner | ADDR setup / hold | DIN, WE setup / hold | EN setup / hold |
 |---|---|---|---|
@@ -110,8 +110,8 @@ the edge, on the controller's tog output. They have not been measured again.
 
 With the port latches, read access (clock edge to sense output) is 1.31 ns at tt without mismatch
 and 2.08 and 1.98 ns at ss_cold (1.08 V, -20 C, two mismatch samples) against the specification's
-3.5 ns, in the clean-clone CI run of fa0879a. Both runs at ss_hot stopped in the simulator before the
-user test (signoff/pending, read_access).
+3.5 ns, in the clean-clone CI run of a56d17b. At ss_hot, sample 1 stopped in the simulator and sample 2 ran out
+of its 50 minutes, both before the user test (signoff/pending, read_access).
 
 ## Power-up search
 
@@ -215,8 +215,8 @@ compared with theirs. At tt the fit gives thr0 = 720.6 mV, s_PG = 1.03, s_PU = -
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit fa0879a, which ran `signoff run` on each
-configuration: moswlvm (the macro) ended SIGNOFF FAIL on rows that are listed as open, and sram_cell
+Every figure below is from the clean-clone CI run of commit a56d17b, which ran `signoff run` on each
+configuration: moswlvm (the macro) ended SIGNOFF OPEN on rows that are listed as open, and sram_cell
 and sram_array ended SIGNOFF PASS. A macro row is simulated on the macro view, which holds the
 extracted bit cell and precharge and a schematic periphery. Since the access inputs are latched in
 the periphery, most macro runs with mismatch stop in the simulator before they give a figure, so

@@ -257,8 +257,12 @@ removing them: chgtol of 1e-15, reltol of 5e-4, trapezoidal integration, itl4 of
 the acc latch back on the common enable, mismatch off in the latches and muxes, and a smooth tanh
 clock (stops mid-cycle at 98 ns instead). A maximum step of 1 ns let three of four stopping decks
 through and stopped the fourth at 1.55 us, at about 1.5 times the CPU time. The cause is not found,
-so the macro rows that the stopping runs feed are in signoff/pending. One model run (sf_cold sample 1)
-stopped the same way in the model's direct sweep, which writes through the same timing block.
+so the macro rows that the stopping runs feed are in signoff/pending. In the clean-clone CI of a56d17b
+eight of the twelve mismatch runs gave no figure: five stopped this way (tt 2, ss_hot 1, ff_hot 1,
+both sf_cold), two found no operating point (ff_hot 2 and fs_hot 2, where source stepping and the
+transient operating point also end in NaN) and ss_hot 2 ran out of its 50 minutes at 1.94 us. The
+four that finished gave 0 bit errors. One model run (sf_cold sample 1) stopped the same way in the
+model's direct sweep, which writes through the same timing block.
 
 **What the stops are, and what they are not.** Copies of the decks of `signoff sim
 signoff/moswlvm.toml macro --corner sf_cold` and `--corner ss_hot`, run directly with ngspice, give
