@@ -281,14 +281,20 @@ tied to mismatch.
   finish the step), KLU, cshunt of 1e-17 or 1e-19 F, rshunt of 1e10, gmin of 1e-10 and the decoder's
   gate loads drawn as capacitors. It moves to a later edge when the clock's rise time is 99.9 or
   100.1 ps instead of 100 ps, that is when the first step after the edge's breakpoint (a tenth of the
-  rise time) changes by 0.1 %. The failing attempt depends on that exact step, as it would if the
-  Jacobian came close to singular at one step size.
+  rise time) changes by 0.1 %. A source on its own that adds a breakpoint 50, 90, 99.9 or 99.99 ps
+  after the edge's start, and so makes that first step 5, 9, 9.99 or 9.999 ps, lets the edge pass
+  too (the next stop comes at 240 ns or later). Only the step of exactly 10 ps fails there.
 - Each of these moved the stop to a later time without removing it: the port latches replaced by
   buffers and the input muxes by wires, the latch feedback as a transmission gate instead of a clocked
   inverter, 1 fF on the latches' internal stack nodes or on the sense amplifier's tail, and the
   regulator's rppd resistors as ideal resistors or without their fixed capacitance. Of the rppd
-  resistors, the ladder's and the bias resistor's moved it, the start-up resistor's did not.
-So far no block is shown to be the cause, and the stops stay open.
+  resistors, the ladder's and the bias resistor's moved it, the start-up resistor's did not. 2 fF on
+  each internal node of the output latch let the PWL copy, which reads in every cycle after its
+  recorded events end, run for its whole time limit, but the same change in the full deck at sf_cold
+  without mismatch only moved the stop from 1.58 us to 620 ns.
+Of the stops seen in these copies, about half came at the start of a rising edge, most of the others
+0.9 to 1.1 ns after it, when SAE fires, and two 3.2 ns after it. So far no block is shown to be the cause, and the stops
+stay open.
 
 **The sweep scans coarse, then fine.** A sweep level is one ~P and P pair over both words, 4 writes
 judged on the storage nodes, after 10 idle cycles for the VREF step. Levels fall 7.5 mV at a time from
