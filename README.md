@@ -92,7 +92,11 @@ The other rows, from the runs named beside them:
 The `.ci/run` of a56d17b on a clean clone with an empty HOME exited 0 after 3451 s on 8 cores (58
 minutes wall) and printed 333.1 CPU minutes: 270 tests passed, sram_cell and sram_array ended SIGNOFF
 PASS, and moswlvm ended SIGNOFF OPEN (13 of 21 spec items passed, every failing row on the pending
-list, both planted faults caught). A model run took 17 to 20 minutes. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
+list, both planted faults caught). A model run took 17 to 20 minutes. A second clean-clone
+`.ci/run`, of 77327a3 (which differs from a56d17b in documents only), gave the same figures and exited
+0 after 3783 s and 393.6 CPU minutes. Its finished macro runs with mismatch took 962 to 1054 s of CPU
+(search 683 to 722 s) and the run without mismatch 759 s, so the CPU time of the same run varies by
+about a third with the machine's load. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
 CI, schematic).
 
 The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
