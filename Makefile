@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/moswlvm.toml
 
-.PHONY: all netlists layout rules macro bench crossings flow maps plots test signoff clean
+.PHONY: all netlists clock layout rules macro bench crossings flow maps plots test signoff clean
 
-all: netlists rtl layout
+all: netlists clock rtl layout
 
 include rtl/rtl.mk
 
@@ -15,6 +15,12 @@ netlists:
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_decoder.py
 	$(PYTHON) scripts/gen_top.py
+
+# bench clock with every corner written out, in build/
+clock: build/bench/clock.spice
+
+build/bench/clock.spice: scripts/gen_clock.py
+	$(PYTHON) scripts/gen_clock.py
 
 # drawn core, one script a cell
 LAYOUT_SCRIPTS := layout/layers.py layout/sram_cell.py layout/precharge.py

@@ -10,7 +10,9 @@ moswlvm macro bench: power-up search, checkerboard through the user port, direct
 .model wlvm_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wlvm_cosim.vvp"] delay=0.4n
 
 * step control: gear and the default charge tolerance
-.option method=gear xtrtol=7 itl4=100 rshunt=1e12 gminsteps=0 chgtol=1e-14
+* Source stepping alone found no operating point for two mismatch draws (ff_hot and fs_hot sample 2).
+* It does after ten failed gmin steps, which cost about 10 s.
+.option method=gear xtrtol=7 itl4=100 rshunt=1e12 gminsteps=10 chgtol=1e-14
 
 * supplies, up from the start
 * The run starts from the operating point with VDD in range, so RST_N is released after two
@@ -24,8 +26,8 @@ vlevel level 0 dc {vdd}
 vvref vrefs 0 dc {vref}
 rvref vrefs vref 10k
 
-* clock, 100 MHz, first rising edge at 20.05 ns
-vclk clks 0 pulse(0 {vdd} 20n 100p 100p 4.9n 10n)
+* clock, 100 MHz, first rising edge at 20.05 ns, every corner written out by scripts/gen_clock.py
+.include build/bench/clock.spice
 rclk clks clk 50
 
 * port sources, stepped by the control section, 1 kOhm and 50 fF give 110 ps edges

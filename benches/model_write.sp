@@ -27,13 +27,14 @@ xcout3 vdd_wl 0 cap_cmim w=40.8u l=40.8u      ; as xcout0
 
 * clock, the macro's 4.9 ns high phase in a 20 ns cycle, first rising edge at 20.05 ns
 * The long low phase settles the rail between trials at little cost, because nothing switches in it.
-vclk clks 0 pulse(0 {vdd} 20n 100p 100p 4.9n 20n)
+* Every corner is written out by the model bench (scripts/gen_clock.py), as in the macro bench.
+@@CLOCK@@
 rclk clks clk 50
 
 * breakpoints at the two instants of a cycle when the control section alters sources
 * An alter lands on a large time step otherwise, and a cell can then settle in its other state
 * with its word line low (doc/design_notes.md, Model bench).
-vbrk brk 0 pulse(0 1 19.05n 10p 10p 12.99n 20n)
+@@BREAKS@@
 rbrk brk 0 1meg
 xib_clk clk clk_b vdd 0 io_buf
 

@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import gen_clock  # noqa: E402
 import wlvm_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,8 +153,14 @@ def write_deck(work, name, cells, rows, bounds, steps, vdd, read_levels, netlist
             settings.append(f"let hi[{2 * index + direction}] = {high:.6f}")
     qread = [f"    let qall[{row}] = v(xc{row}.q)[last]" for row in range(16)]
     levels = [f"let levels[{j}] = {level}" for j, level in enumerate(read_levels)]
+    clock = gen_clock.pwl_source("vclk", "clks", "{vdd}", period=20.0, first=20.0, edge=0.1, high=4.9,
+                                 stop=100000.0)
+    breaks = gen_clock.pwl_source("vbrk", "brk", "1", period=20.0, first=19.05, edge=0.01, high=12.99,
+                                  stop=100000.0)
     text = fill((BENCHES / "model_write.sp").read_text(), {
         "HEADER": os.environ["SIGNOFF_HEADER"],
+        "CLOCK": "\n".join(clock),
+        "BREAKS": "\n".join(breaks),
         "NETLIST": netlist,
         "FOLLOW": int(follow),
         "CELLS": "\n".join(cell_lines),

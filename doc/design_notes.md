@@ -296,6 +296,33 @@ Of the stops seen in these copies, about half came at the start of a rising edge
 0.9 to 1.1 ns after it, when SAE fires, and two 3.2 ns after it. So far no block is shown to be the cause, and the stops
 stay open.
 
+**The clock source lost the breakpoint at the end of a rising edge.** A wrapper around the kit's OSDI
+libraries, loaded in place of them for a debugging run only, printed every Newton iterate near the
+sf_cold sample-1 stop. The accepted point before the stop lay one rounding step (1.3e-23 s) short of
+the 110 ns edge, so the pulse source did not register the end of its rise, and the next step, a tenth
+of the step before it, was 256.9 ps and spanned the whole edge. The Newton iteration across it
+wandered for 100 iterations through the clock buffer, the timing block and the regulator up to
+1e28 V and then NaN, and every shorter retry started from there. A PWL clock with a repeat time was
+worse, since it was already high at the start of the edge at 590 ns. The bench clock is therefore a
+PWL with every corner of its 40 us written out by scripts/gen_clock.py, whose breakpoints do not
+depend on where a step lands, and the model bench's clock and breakpoint sources are written the
+same way. In `signoff sim signoff/moswlvm.toml macro` at every corner (18 runs, 8 to 13 at once on
+8 cores) 13 of the 16 runs that found an operating point then finished, every sf_cold run among
+them, and three still stopped: ss_hot sample 1 at 1.553 us in the search, ss_cold without mismatch
+at 2.612 us in the user test and ff_hot sample 1 at 3.611 us in the sweep. The ss_hot one is the
+other kind of stop. A step of 615 ps began 3.2 ns after the edge, just before the sense amplifier
+and the output latch fire, diverged in them, and left NaN behind for the retries. Flat corners in
+the clock's high phase every 200 or 400 ps from 0.8 to 4.0 ns after each rising edge, which are
+breakpoints only, took that run through, but with them ss_cold sample 1 stopped in its user test
+and ff_hot sample 2 in its search instead, and a search took up to 45 % more CPU time, so the bench
+goes without them. The model bench's sf_cold sample 1, which had stopped in its direct sweep, now
+finishes (`signoff sim signoff/moswlvm.toml model --corner sf_cold`, 6.65 mV).
+
+**Two draws found no operating point.** ff_hot and fs_hot sample 2 ended their operating point with
+"transient op failed". Source stepping alone fails there, and it succeeds after ten gmin steps that
+fail first, at about 10 s more a run, so the macro deck sets gminsteps=10 (operating point of copies
+of both decks).
+
 **The sweep scans coarse, then fine.** A sweep level is one ~P and P pair over both words, 4 writes
 judged on the storage nodes, after 10 idle cycles for the VREF step. Levels fall 7.5 mV at a time from
 the search's lowest passing code. After the first level that fails, the two levels between it and the
