@@ -307,9 +307,11 @@ worse, since it was already high at the start of the edge at 590 ns. The bench c
 PWL with every corner of its 40 us written out by scripts/gen_clock.py, whose breakpoints do not
 depend on where a step lands, and the model bench's clock and breakpoint sources are written the
 same way. In `signoff sim signoff/moswlvm.toml macro` at every corner (18 runs, 8 to 13 at once on
-8 cores) 13 of the 16 runs that found an operating point then finished, every sf_cold run among
-them, and three still stopped: ss_hot sample 1 at 1.553 us in the search, ss_cold without mismatch
-at 2.612 us in the user test and ff_hot sample 1 at 3.611 us in the sweep. The ss_hot one is the
+8 cores) 12 of the 16 runs that found an operating point then finished, every sf_cold run among
+them. Three still stopped (ss_hot sample 1 at 1.553 us in the search, ss_cold without mismatch at
+2.612 us in the user test and ff_hot sample 1 at 3.611 us in the sweep), and ss_hot sample 2 had
+taken 2641 s of CPU for its search (about 165 ms a time point against about 40) and was ended in
+its sweep. The ss_hot one is the
 other kind of stop. A step of 615 ps began 3.2 ns after the edge, just before the sense amplifier
 and the output latch fire, diverged in them, and left NaN behind for the retries. Flat corners in
 the clock's high phase every 200 or 400 ps from 0.8 to 4.0 ns after each rising edge, which are
