@@ -163,7 +163,12 @@ name their run in the README's table of results.
        decks show a Newton attempt that yields NaN and retries that start from it, the same stop in
        a copy without XSPICE and in one without control-section stops, and a stop that depends on
        the exact first step after the clock's breakpoint (doc/design_notes.md, Macro bench). The
-       cause is not found: pending (signoff/pending, function).
+       stops at clock edges came from the pulse clock, which lost the breakpoint at the end of a
+       rising edge when a step landed one rounding step short of its start. With every corner of the
+       clock written out and ten gmin steps before source stepping, six of twelve mismatch runs
+       finish in the clean-clone CI of 2b110b0 (four before), with 0 bit errors. The other six stop
+       where the sense amplifier, the output latch or a written cell regenerates inside a long
+       step: pending (signoff/pending, function).
    * - DR18
      - A correct lock at code 0 could score below 10 mV through the sweep's quantization.
      - moderate

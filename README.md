@@ -43,65 +43,62 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from the clean-clone `.ci/run` of commit a56d17b, whose `signoff run
+Macro figures are from the clean-clone `.ci/run` of commit 2b110b0, whose `signoff run
 signoff/moswlvm.toml` ran the 13 macro runs that the locked rows need at once on 8 cores, together
 with the other benches. The periphery and regulator are schematic, and the cell and precharge are
-extracted. Since the access inputs are latched in the periphery, most runs with mismatch stop with
-"timestep too small" at a clock edge of the search, and two of them (ff_hot 2 and fs_hot 2) fail to
-find the operating point (doc/design_notes.md, Macro bench). A run that stopped gives no figure (a
-dash). The runs are listed in the order tt (no mismatch), tt 1, tt 2,
+extracted. Six of the twelve runs with mismatch stop with "timestep too small" where the sense
+amplifier, the output latch or a written cell regenerates (doc/design_notes.md, Macro bench), both
+ss_hot runs and fs_hot 2 in the search and tt 2 and both ff_hot runs in the sweep. A run that stopped
+gives no figure (a dash). The runs are listed in the order tt (no mismatch), tt 1, tt 2,
 ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 
 | row | figure | limit | result | view |
 |---|---|---|---|---|
 | function_tt | macro.bit_errors | 0 | 0 | extracted cell, schematic periphery |
 | analog_power | macro.p_analog_mw | <= 0.6 mW | 0.266 mW | same |
-| function | macro.bit_errors | 0 | 0, -, 0, 0, -, -, -, -, -, -, 0, - (unmet: runs stop) | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, -, 32.0, 36.3, -, -, -, -, -, -, 27.1, - mV | same |
+| function | macro.bit_errors | 0 | 0, -, 0, 0, -, -, -, -, 0, 0, 0, - (unmet: runs stop) | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, -, 32.0, 36.3, -, -, -, -, 26.1, 21.6, 27.1, - mV | same |
 | read_access | macro.t_read_ns | <= 3.5 ns | 2.08 and 1.98 ns at ss_cold, - and - at ss_hot (1.31 ns at tt) | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 98.0 (tt), 90.2 (tt 1), 105.0 and 91.2 (ss_cold), 86.8 mV (fs_hot 1) where runs finished | same |
-| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4467 ps where runs finished | same |
-| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.18 to 0.30 ns where runs finished | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 98.0 (tt), 90.2 (tt 1), 105.0 and 90.7 (ss_cold), 102.6 and 95.7 (sf_cold), 86.8 mV (fs_hot 1) where runs finished | same |
+| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4592 ps where runs finished | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.11 to 0.30 ns where runs finished | same |
 
-In every finished run the search outputs reached the port latches at least 8.27 ns before they closed
-and held 1.05 ns after, the user port had at least 4.8 ns of setup and 4.9 ns of hold as the bench drives it,
-and the latches reopened 215 to 374 ps after the later of WLEN and WE_P. A finished run with mismatch
-took 731 to 819 s of CPU (search 516 to 542 s, user test 41 to 44 s, sweep 171 to 235 s over 4 or 5
-levels) and the run without mismatch 586 s, all under the CI's full load, against the 600 s budgeted
-(signoff/pending, macro_budget). ss_hot sample 2 ran out of its 50 minutes at 1.94 us of the search.
+In every finished run the search outputs reached the port latches at least 8.25 ns before they closed
+and held 1.06 ns after, the user port had at least 4.8 ns of setup and 4.9 ns of hold as the bench drives it,
+and the latches reopened 157 to 374 ps after the later of WLEN and WE_P. A finished run with mismatch
+took 778 to 865 s of CPU (search 561 to 652 s, user test 39 to 53 s, sweep 123 to 229 s over 4 or 5
+levels) and the run without mismatch 632 s, all under the CI's full load, against the 600 s budgeted
+(signoff/pending, macro_budget).
 
 The other rows, from the runs named beside them:
 
 | row | figure | limit | result | corner | run | view |
 |---|---|---|---|---|---|---|
-| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 132.5 mV worst (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` in the CI of a56d17b | extracted cell |
+| rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 132.5 mV worst (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` in the CI of 2b110b0 | extracted cell |
 | array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml`, same CI | extracted array |
 | reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 61.1, 62.5, 64.7, 85.7, 64.5, 61.8 deg | tt, ss_cold, ss_hot, ff_hot, sf_cold, fs_hot | `signoff run signoff/moswlvm.toml`, same CI | schematic |
 | reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 150.9, 234.6, 294.6, 166.5, 133.6, 262.3 ns | same | same | schematic |
 | reg_startup | reg_start.t_start_ns | <= 1000 ns | 179.1, 365.2, 398.4, 30.3, 145.8, 313.7 ns | same | same | schematic |
 | reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.5, 16.0, 74.2, 23.9, 12.3 mV (unmet at ss_hot, ff_hot, sf_cold) | same | same | schematic |
 | sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt, 30 samples | same | schematic |
-| model_agreement | model.thr_mean_error_mv | <= 30 mV | 5.91, 1.31, 5.78, 2.11, 5.45, 0.77, -, 0.13, 5.95, 1.99 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot; samples 1 and 2; sf_cold sample 1 stopped) | 5 corners x 2 samples | same | model against the bench's own direct sweep (extracted cell, schematic periphery) |
-| fail_bits_64k (stretch) | model.fail_bits_64k | <= 0.1 | 0.0037, 0.0010, 0.0013, 0.0033, 0.0048, 0.0027, -, 0.49, 0.0035, 0.0034 (missed at sf_cold) | same | same | model |
+| model_agreement | model.thr_mean_error_mv | <= 30 mV | 5.91, 1.31, 5.78, 2.11, 5.45, 0.77, 6.65, 0.13, 5.95, 1.99 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot; samples 1 and 2) | 5 corners x 2 samples | same | model against the bench's own direct sweep (extracted cell, schematic periphery) |
+| fail_bits_64k (stretch) | model.fail_bits_64k | <= 0.1 | 0.0037, 0.0010, 0.0013, 0.0033, 0.0048, 0.0027, 2.51, 0.49, 0.0035, 0.0034 (missed at sf_cold) | same | same | model |
 | logic_bench | logic.failures | 0 | 0 of 5374 checks | none (Icarus) | same | logic |
 | logic_reset | logic.x_after_reset | 0 | 0 | none (Icarus) | same | logic |
 | logic_setup_slack | flow.setup_slack_ns | >= 0 ns | 2.950 ns | slow and fast Liberty, 5 % derate | same | routed controller, extracted RC |
 | logic_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.086 ns (fast) | same | same | same |
 | logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
-The `.ci/run` of a56d17b on a clean clone with an empty HOME exited 0 after 3451 s on 8 cores (58
-minutes wall) and printed 333.1 CPU minutes: 270 tests passed, sram_cell and sram_array ended SIGNOFF
-PASS, and moswlvm ended SIGNOFF OPEN (13 of 21 spec items passed, every failing row on the pending
-list, both planted faults caught). A model run took 17 to 20 minutes. A second clean-clone
-`.ci/run`, of 77327a3 (which differs from a56d17b in documents only), gave the same figures and exited
-0 after 3783 s and 393.6 CPU minutes. Its finished macro runs with mismatch took 962 to 1054 s of CPU
-(search 683 to 722 s) and the run without mismatch 759 s, so the CPU time of the same run varies by
-about a third with the machine's load. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
+The `.ci/run` of 2b110b0 on a clean clone with an empty HOME exited 0 after 3435 s on 8 cores (57
+minutes wall) and printed 358.1 CPU minutes: 273 tests passed, sram_cell and sram_array ended SIGNOFF
+PASS, and moswlvm ended SIGNOFF OPEN (14 of 21 spec items passed, every failing row on the pending
+list, both planted faults caught). A model run took 13 to 14 minutes. The CPU time of the same macro
+run varied by about a third with the machine's load in earlier clean-clone runs. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
 CI, schematic).
 
 The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
 Liberty, 100 MHz) places 458 cells on a 24,787 um2 die (14,747 um2 core) and routes them without a
-violation. In the CI of a56d17b it took 98 s of wall time and 105.5 s of CPU on two threads.
+violation. In the CI of 2b110b0 it took 86 s of wall time and 96 s of CPU on two threads.
 
 The rows that are not met, and every part that is not built yet, are listed in signoff/pending with
 their reasons. The crossings of the operating ranges are recorded in doc/crossings.md.
@@ -174,7 +171,9 @@ the crossings of the operating ranges, outside CI (doc/crossings.md). scripts/ge
 scripts/gen_decoder.py and scripts/gen_top.py type out the array, row decoder and top-cell netlists
 (`make netlists`). Their outputs are committed and say so. gen_top.py writes the top cell twice:
 moswlvm around the drawn array, and moswlvm_crit around the critical row and column view that the
-macro bench simulates.
+macro bench simulates. scripts/gen_clock.py writes the macro bench's clock with every corner of its
+40 us into build/bench/clock.spice (`make clock`, part of `make all`), and the model bench writes its
+own clock the same way.
 
 ## Layout of the project
 

@@ -83,7 +83,7 @@ The port's setup and hold times are referred to the CLK pin (port bench, `signof
 signoff/moswlvm.toml port --corner C`, schematic periphery, one column; a negative setup means the
 input may arrive after the edge). Driven from the falling edge, as the macro bench drives it, the
 port had 4.8 ns of setup and 4.9 ns of hold in every macro run that finished in the clean-clone CI
-run of a56d17b.
+run of 2b110b0.
 
 | corner | ADDR setup / hold | DIN, WE setup / hold | EN setup / hold |
 |---|---|---|---|
@@ -110,8 +110,9 @@ the edge, on the controller's tog output. They have not been measured again.
 
 With the port latches, read access (clock edge to sense output) is 1.31 ns at tt without mismatch
 and 2.08 and 1.98 ns at ss_cold (1.08 V, -20 C, two mismatch samples) against the specification's
-3.5 ns, in the clean-clone CI run of a56d17b. At ss_hot, sample 1 stopped in the simulator and sample 2 ran out
-of its 50 minutes, both before the user test (signoff/pending, read_access).
+3.5 ns, in the clean-clone CI run of 2b110b0. At ss_hot both samples stopped in the simulator before the
+user test, 3.2 ns after a clock edge of the search where the sense amplifier fires (signoff/pending,
+read_access).
 
 ## Power-up search
 
@@ -215,19 +216,19 @@ compared with theirs. At tt the fit gives thr0 = 720.6 mV, s_PG = 1.03, s_PU = -
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit a56d17b, which ran `signoff run` on each
+Every figure below is from the clean-clone CI run of commit 2b110b0, which ran `signoff run` on each
 configuration: moswlvm (the macro) ended SIGNOFF OPEN on rows that are listed as open, and sram_cell
 and sram_array ended SIGNOFF PASS. A macro row is simulated on the macro view, which holds the
-extracted bit cell and precharge and a schematic periphery. Since the access inputs are latched in
-the periphery, most macro runs with mismatch stop in the simulator before they give a figure, so
-those rows show the runs that finished and stay open. A row shown as unmet is listed in
+extracted bit cell and precharge and a schematic periphery. Half of the macro runs with mismatch
+stop in the simulator before they give a figure, so those rows show the runs that finished and stay
+open. A row shown as unmet is listed in
 signoff/pending with its reason.
 
 | row | limit | worst figure | corner | view | run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt, no mismatch | macro view | moswlvm |
-| function | 0 bit errors | open: 0 in the 4 runs that finished, 6 runs stopped | 5 corners x 2 samples | macro view | moswlvm |
-| cal_margin | 10 to 55 mV | open: 27.1 to 36.5 mV in the 4 runs that finished | 5 corners x 2 samples | macro view | moswlvm |
+| function | 0 bit errors | open: 0 in the 6 runs that finished, 4 runs stopped | 5 corners x 2 samples | macro view | moswlvm |
+| cal_margin | 10 to 55 mV | open: 21.6 to 36.5 mV in the 6 runs that finished | 5 corners x 2 samples | macro view | moswlvm |
 | read_access | <= 3.5 ns | open: 2.08 ns (ss_cold, sample 1), both ss_hot runs stopped | ss_cold and ss_hot x 2 | macro view | moswlvm |
 | analog_power | <= 0.6 mW | 0.266 mW | tt, no mismatch | macro view | moswlvm |
 | rsnm | >= 120 mV, mean - 3 sigma | 132.5 mV | fs_hot, 30 samples | extracted cell | sram_cell |
@@ -235,14 +236,14 @@ signoff/pending with its reason.
 | reg_phase_margin | >= 50 deg | 61.1 deg | tt | schematic | moswlvm |
 | reg_settling | <= 300 ns | 294.6 ns | ss_hot | schematic | moswlvm |
 | reg_startup | <= 1000 ns | 398.4 ns | ss_hot | schematic | moswlvm |
-| model_agreement | <= 30 mV | open: 5.95 mV (fs_hot, sample 1), sf_cold sample 1 stopped | 5 corners x 2 samples | model against its own direct sweep (extracted cell, schematic periphery) | moswlvm |
+| model_agreement | <= 30 mV | 6.65 mV (sf_cold, sample 1) | 5 corners x 2 samples | model against its own direct sweep (extracted cell, schematic periphery) | moswlvm |
 | logic_bench | 0 failures | 0 of 5374 checks | no corner | logic in Icarus | moswlvm |
 | logic_reset | 0 unknown outputs | 0 | no corner | logic in Icarus | moswlvm |
 | logic_setup_slack | >= 0 ns | 2.950 ns | slow and fast Liberty, 5 % derate | routed controller | moswlvm |
 | logic_hold_slack | >= 0 ns | 0.086 ns | fast Liberty, 5 % derate | routed controller | moswlvm |
 | logic_route | 0 violations | 0 | no corner | routed controller | moswlvm |
 | sense_offset (stretch) | <= 8 mV, sigma | 5.05 mV | tt, 30 samples | schematic | moswlvm |
-| fail_bits_64k (stretch) | <= 0.1 | unmet: 0.49 | sf_cold, sample 2 (0.0010 to 0.0048 at the other corners) | model | moswlvm |
+| fail_bits_64k (stretch) | <= 0.1 | unmet: 2.51 | sf_cold, sample 1 (0.49 in sample 2, 0.0010 to 0.0048 at the other corners) | model | moswlvm |
 | reg_level (project) | <= 15 mV | unmet: 74.2 mV (23.9 mV at sf_cold, 16.0 mV at ss_hot, 11.4 to 12.5 mV elsewhere) | ff_hot | schematic | moswlvm |
 | sense_split (project) | >= 50.3 mV | open: 86.8 mV (fs_hot, sample 1) in the runs that finished | all corners x 2 | macro view | moswlvm |
 | input_interlock (project) | >= 50 ps | open: 4083 ps in the runs that finished | all corners x 2 | macro view | moswlvm |

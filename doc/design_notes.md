@@ -320,6 +320,16 @@ and ff_hot sample 2 in its search instead, and a search took up to 45 % more CPU
 goes without them. The model bench's sf_cold sample 1, which had stopped in its direct sweep, now
 finishes (`signoff sim signoff/moswlvm.toml model --corner sf_cold`, 6.65 mV).
 
+**The stops that remain are inside a regeneration.** In the clean-clone CI of 2b110b0 six of the
+twelve mismatch runs finished with 0 bit errors (tt 1, both ss_cold, both sf_cold, fs_hot 1), and
+every model run gave its figure. ff_hot sample 2 found its operating point and ran to its sweep.
+The six that stopped did so in the search 3.2 ns after an edge at ss_hot (both samples, 1.553 us)
+and at fs_hot sample 2 (1.542 us), and in the sweep at ff_hot (both samples, 3.59 and 3.61 us) and
+tt sample 2 (3.321 us). tt sample 2 had finished in the run before the gmin steps were added, whose
+operating point differs in the last digits, so each of these stops hangs on the exact step history,
+as the earlier ones did. No option bounds the step only where a latch regenerates, and flat clock
+corners that bound it everywhere cost more than the budget allows, so these rows stay open.
+
 **Two draws found no operating point.** ff_hot and fs_hot sample 2 ended their operating point with
 "transient op failed". Source stepping alone fails there, and it succeeds after ten gmin steps that
 fail first, at about 10 s more a run, so the macro deck sets gminsteps=10 (operating point of copies
