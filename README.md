@@ -92,8 +92,10 @@ The other rows, from the runs named beside them:
 The `.ci/run` of 2b110b0 on a clean clone with an empty HOME exited 0 after 3435 s on 8 cores (57
 minutes wall) and printed 358.1 CPU minutes: 273 tests passed, sram_cell and sram_array ended SIGNOFF
 PASS, and moswlvm ended SIGNOFF OPEN (14 of 21 spec items passed, every failing row on the pending
-list, both planted faults caught). A model run took 13 to 14 minutes. The CPU time of the same macro
-run varied by about a third with the machine's load in earlier clean-clone runs. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
+list, both planted faults caught). A model run took 13 to 14 minutes. A second clean-clone
+`.ci/run`, of cf340ee (which differs from 2b110b0 in documents and signoff/pending only), gave the
+same figures and verdicts and exited 0 after 3386 s and 357.4 CPU minutes, with its finished macro
+runs with mismatch at 747 to 862 s of CPU and the run without mismatch at 697 s. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
 CI, schematic).
 
 The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
