@@ -316,8 +316,9 @@ other kind of stop. A step of 615 ps began 3.2 ns after the edge, just before th
 and the output latch fire, diverged in them, and left NaN behind for the retries. Flat corners in
 the clock's high phase every 200 or 400 ps from 0.8 to 4.0 ns after each rising edge, which are
 breakpoints only, took that run through, but with them ss_cold sample 1 stopped in its user test
-and ff_hot sample 2 in its search instead, and a search took up to 45 % more CPU time, so the bench
-goes without them. The model bench's sf_cold sample 1, which had stopped in its direct sweep, now
+and ff_hot sample 2 in its search instead, and a search took up to 45 % more CPU time (ff_hot
+without mismatch, 868 against 608 s, each with 12 or 13 runs on the machine), so the bench goes
+without them. The model bench's sf_cold sample 1, which had stopped in its direct sweep, now
 finishes (`signoff sim signoff/moswlvm.toml model --corner sf_cold`, 6.65 mV).
 
 **The stops that remain are inside a regeneration.** In the clean-clone CI of 2b110b0 six of the
