@@ -3,6 +3,7 @@ moswlvm macro bench: power-up search, checkerboard through the user port, direct
 .include cells/sram_crit.spice
 .include cells/vddwl_reg.spice
 .include cells/moswlvm.spice
+.include benches/step_guard.spice
 
 * controller, built from rtl/ by make
 * The 0.4 ns here and each output's d_buffer in the top cell add up to its routed delay
@@ -98,6 +99,69 @@ cvddwl vdd_wl 0 1f
 xdut vdd 0 vref clk rst_n addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3 din2 din1 din0 we en
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cal_done cal_err code3 code2 code1 code0 ext_wl vdd_wl
 + scope_lo3 scope_lo2 scope_lo1 scope_lo0 scope_hi3 scope_hi2 scope_hi1 scope_hi0 moswlvm_crit
+
+* step guard, numerical only (benches/step_guard.spice)
+* The kit's OSDI transistors have no Newton voltage limiting, so a step that spans a latch's
+* regeneration can diverge, and every shorter retry starts from the diverged iterate. The guard
+* bounds the step to about 100 ps while the clock is high in an access cycle, so no step runs
+* from a quiet stretch across the sense enable or a cell's flip, and to about 20 ps while the
+* sense enable is up and an output latch has not resolved, or while a cell of row 15 is between
+* its rails. adc_bridge inputs read the nodes without loading them or adding to the matrix.
+aguard_h [clk xdut.acc_m
++ xdut.xol0.s xdut.xol0.sb xdut.xol1.s xdut.xol1.sb xdut.xol2.s xdut.xol2.sb xdut.xol3.s xdut.xol3.sb
++ xdut.xol4.s xdut.xol4.sb xdut.xol5.s xdut.xol5.sb xdut.xol6.s xdut.xol6.sb xdut.xol7.s xdut.xol7.sb
++ ] [g_clk g_acc
++ g_ol0s g_ol0sb g_ol1s g_ol1sb g_ol2s g_ol2sb g_ol3s g_ol3sb
++ g_ol4s g_ol4sb g_ol5s g_ol5sb g_ol6s g_ol6sb g_ol7s g_ol7sb
++ ] guard_half
+.model guard_half adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
+aguard_l [xdut.sae
++ xdut.xarray.xc15_0.q xdut.xarray.xc15_0.qb xdut.xarray.xc15_1.q xdut.xarray.xc15_1.qb xdut.xarray.xc15_2.q xdut.xarray.xc15_2.qb xdut.xarray.xc15_3.q xdut.xarray.xc15_3.qb
++ xdut.xarray.xc15_4.q xdut.xarray.xc15_4.qb xdut.xarray.xc15_5.q xdut.xarray.xc15_5.qb xdut.xarray.xc15_6.q xdut.xarray.xc15_6.qb xdut.xarray.xc15_7.q xdut.xarray.xc15_7.qb
++ xdut.xarray.xc15_8.q xdut.xarray.xc15_8.qb xdut.xarray.xc15_9.q xdut.xarray.xc15_9.qb xdut.xarray.xc15_10.q xdut.xarray.xc15_10.qb xdut.xarray.xc15_11.q xdut.xarray.xc15_11.qb
++ xdut.xarray.xc15_12.q xdut.xarray.xc15_12.qb xdut.xarray.xc15_13.q xdut.xarray.xc15_13.qb xdut.xarray.xc15_14.q xdut.xarray.xc15_14.qb xdut.xarray.xc15_15.q xdut.xarray.xc15_15.qb
++ ] [g_sae
++ g_c0q g_c0qb g_c1q g_c1qb g_c2q g_c2qb g_c3q g_c3qb
++ g_c4q g_c4qb g_c5q g_c5qb g_c6q g_c6qb g_c7q g_c7qb
++ g_c8q g_c8qb g_c9q g_c9qb g_c10q g_c10qb g_c11q g_c11qb
++ g_c12q g_c12qb g_c13q g_c13qb g_c14q g_c14qb g_c15q g_c15qb
++ ] guard_low
+* a sense enable on its way up, a storage node off its rail
+.model guard_low adc_bridge in_low={0.15*vdd} in_high={0.15*vdd} rise_delay=1p fall_delay=1p
+aguard_acc [g_clk g_acc] g_slow guard_and
+aguard_ol0 [g_ol0s g_ol0sb] g_olu0 guard_and
+aguard_ol1 [g_ol1s g_ol1sb] g_olu1 guard_and
+aguard_ol2 [g_ol2s g_ol2sb] g_olu2 guard_and
+aguard_ol3 [g_ol3s g_ol3sb] g_olu3 guard_and
+aguard_ol4 [g_ol4s g_ol4sb] g_olu4 guard_and
+aguard_ol5 [g_ol5s g_ol5sb] g_olu5 guard_and
+aguard_ol6 [g_ol6s g_ol6sb] g_olu6 guard_and
+aguard_ol7 [g_ol7s g_ol7sb] g_olu7 guard_and
+aguard_c0 [g_c0q g_c0qb] g_cm0 guard_and
+aguard_c1 [g_c1q g_c1qb] g_cm1 guard_and
+aguard_c2 [g_c2q g_c2qb] g_cm2 guard_and
+aguard_c3 [g_c3q g_c3qb] g_cm3 guard_and
+aguard_c4 [g_c4q g_c4qb] g_cm4 guard_and
+aguard_c5 [g_c5q g_c5qb] g_cm5 guard_and
+aguard_c6 [g_c6q g_c6qb] g_cm6 guard_and
+aguard_c7 [g_c7q g_c7qb] g_cm7 guard_and
+aguard_c8 [g_c8q g_c8qb] g_cm8 guard_and
+aguard_c9 [g_c9q g_c9qb] g_cm9 guard_and
+aguard_c10 [g_c10q g_c10qb] g_cm10 guard_and
+aguard_c11 [g_c11q g_c11qb] g_cm11 guard_and
+aguard_c12 [g_c12q g_c12qb] g_cm12 guard_and
+aguard_c13 [g_c13q g_c13qb] g_cm13 guard_and
+aguard_c14 [g_c14q g_c14qb] g_cm14 guard_and
+aguard_c15 [g_c15q g_c15qb] g_cm15 guard_and
+aguard_olu [g_olu0 g_olu1 g_olu2 g_olu3 g_olu4 g_olu5 g_olu6 g_olu7] g_olu guard_or
+aguard_sa [g_sae g_olu] g_sa guard_and
+aguard_fast [g_sa
++ g_cm0 g_cm1 g_cm2 g_cm3 g_cm4 g_cm5 g_cm6 g_cm7
++ g_cm8 g_cm9 g_cm10 g_cm11 g_cm12 g_cm13 g_cm14 g_cm15
++ ] g_fast guard_or
+.model guard_and d_and rise_delay=1p fall_delay=1p
+.model guard_or d_or rise_delay=1p fall_delay=1p
+xguard g_slow g_fast step_guard
 
 * power-up state: row 15 holds the inverse checkerboard, column 15 above it holds 1
 .ic v(xdut.xarray.xc15_0.q)=0 v(xdut.xarray.xc15_0.qb)={vdd}
@@ -376,6 +440,23 @@ while sweeping = 1
     end
     if railpulse < vlock - 0.075
       let sweeping = 0
+    end
+
+    * A rail that follows VREF by less than half of its 7.5 mV coarse steps over the first three
+    * levels cannot reach a threshold in the levels left (the regulator's level at ff_hot), so such
+    * a sweep ends there and gives no margin.
+    if nlev = 1
+      let rail0 = railpulse
+    end
+    if fine = 0
+      if nlev > 2
+        let railmoved = rail0 - railpulse
+        let railasked = 0.5 * (nlev - 1) * 3 * dvref * vlock / vrefnom
+        if railmoved < railasked
+          let sweeping = 0
+          echo SWEEPSTALL $&railmoved $&railasked
+        end
+      end
     end
     if nlev > 11
       let sweeping = 0

@@ -363,3 +363,13 @@ def test_acc_latch_uses_its_own_enable():
     setup, hold = post.latch_margins(wave, [10e-9], ["acc"], VDD, enable="v(xdut.clk_n)")["acc"]
     assert setup == pytest.approx(2e-9, abs=2e-12)
     assert hold is None
+
+
+def test_parse_log_reads_a_stalled_sweep():
+    print("a sweep whose rail does not follow VREF ends with the two rail moves, moved first")
+    log = post.parse_log("MACRO vdd 1.32\nCALDONE 1 2.5e-6 3\nSWEEPSTALL 0.0033 0.0075\n")
+    assert log["stall"] == (pytest.approx(0.0033), pytest.approx(0.0075))
+    assert post.parse_log("MACRO vdd 1.2\nCALDONE 1 5e-6 6\n")["stall"] is None
+    for garbled in ("SWEEPSTALL 0.0033", "SWEEPSTALL 0.0033 x", "SWEEPSTALL 0.0033 0.0075 1"):
+        with pytest.raises(post.MacroError):
+            post.parse_log("MACRO vdd 1.32\nCALDONE 1 2.5e-6 3\n" + garbled + "\n")

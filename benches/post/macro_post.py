@@ -25,7 +25,7 @@ class MacroError(Exception):
 def parse_log(text):
     """Read the control section's event lines."""
     log = {"vdd": None, "caldone": None, "ops": [], "levels": [], "sweepend": None, "code0_level": None,
-           "cpu_s": None, "sweep_skipped": False, "phases": {}}
+           "cpu_s": None, "sweep_skipped": False, "phases": {}, "stall": None}
     phase = None
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -45,6 +45,15 @@ def parse_log(text):
             continue
         if fields and fields[0] == "SWEEPSKIP":
             log["sweep_skipped"] = True
+            continue
+        if fields and fields[0] == "SWEEPSTALL":
+            try:
+                moved, asked = float(fields[1]), float(fields[2])
+            except (ValueError, IndexError):
+                raise MacroError(f"line {number} is garbled: {line.strip()!r}")
+            if len(fields) != 3:
+                raise MacroError(f"line {number} is garbled: {line.strip()!r}")
+            log["stall"] = (moved, asked)
             continue
         if not fields or fields[0] not in ("MACRO", "CALDONE", "OP", "LEVEL", "SWEEPCODE0", "SWEEPEND"):
             continue
@@ -494,6 +503,10 @@ def main(folder):
         lowest = min(level["rail"] for level in log["levels"])
         print(f"macro post: no cell failed down to {lowest * 1e3:.2f} mV, so the sweep did not reach "
               "the weakest threshold and the run gives no wl_margin_mv")
+        if log["stall"] is not None:
+            moved, asked = log["stall"]
+            print(f"macro post: the sweep ended where the rail had followed VREF by {moved * 1e3:.2f} mV "
+                  f"against at least {asked * 1e3:.2f} mV")
         return
     if any(threshold is None for threshold in thresholds):
         print("a cell failed at the top of the sweep")

@@ -43,32 +43,33 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from the clean-clone `.ci/run` of commit 2b110b0, whose `signoff run
-signoff/moswlvm.toml` ran the 13 macro runs that the locked rows need at once on 8 cores, together
-with the other benches. The periphery and regulator are schematic, and the cell and precharge are
-extracted. Six of the twelve runs with mismatch stop with "timestep too small" where the sense
-amplifier, the output latch or a written cell regenerates (doc/design_notes.md, Macro bench), both
-ss_hot runs and fs_hot 2 in the search and tt 2 and both ff_hot runs in the sweep. A run that stopped
-gives no figure (a dash). The runs are listed in the order tt (no mismatch), tt 1, tt 2,
-ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
+Macro figures are from `signoff sim signoff/moswlvm.toml macro` on commit @@C@@, which ran the 13
+macro runs that the locked rows need at once on 8 cores. The periphery and regulator are schematic,
+and the cell and precharge are extracted. Every run finished: the bench now holds a step guard
+(benches/step_guard.spice, doc/design_notes.md, Macro bench) that bounds the time step while the
+clock is high in an access cycle and while a sense stage or a cell regenerates, where six of the
+twelve runs with mismatch had stopped with "timestep too small". A dash is a run that gives no
+figure. The runs are listed in the order tt (no mismatch), tt 1, tt 2, ss_cold 1, ss_cold 2,
+ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 
 | row | figure | limit | result | view |
 |---|---|---|---|---|
 | function_tt | macro.bit_errors | 0 | 0 | extracted cell, schematic periphery |
 | analog_power | macro.p_analog_mw | <= 0.6 mW | 0.266 mW | same |
-| function | macro.bit_errors | 0 | 0, -, 0, 0, -, -, -, -, 0, 0, 0, - (unmet: runs stop) | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, -, 32.0, 36.3, -, -, -, -, 26.1, 21.6, 27.1, - mV | same |
-| read_access | macro.t_read_ns | <= 3.5 ns | 2.08 and 1.98 ns at ss_cold, - and - at ss_hot (1.31 ns at tt) | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 98.0 (tt), 90.2 (tt 1), 105.0 and 90.7 (ss_cold), 102.6 and 95.7 (sf_cold), 86.8 mV (fs_hot 1) where runs finished | same |
-| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4592 ps where runs finished | same |
-| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.11 to 0.30 ns where runs finished | same |
+| function | macro.bit_errors | 0 | 0 in all twelve runs with mismatch | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, 36.6, 32.1, 36.3, 41.8, 21.0, -, -, 26.1, 48.6, 27.1, 34.3 mV (unmet at ff_hot: the rail does not follow VREF) | same |
+| read_access | macro.t_read_ns | <= 3.5 ns | 2.08 and 1.97 ns at ss_cold, 2.10 and 2.03 ns at ss_hot (1.32 ns at tt) | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.3, 90.0, 80.0, 105.3, 90.4, 85.8, 71.3, 101.7, 99.5, 101.4, 94.4, 85.6, 75.6 mV | same |
+| input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4657 ps | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.108 to 0.301 ns | same |
 
-In every finished run the search outputs reached the port latches at least 8.25 ns before they closed
-and held 1.06 ns after, the user port had at least 4.8 ns of setup and 4.9 ns of hold as the bench drives it,
-and the latches reopened 157 to 374 ps after the later of WLEN and WE_P. A finished run with mismatch
-took 778 to 865 s of CPU (search 561 to 652 s, user test 39 to 53 s, sweep 123 to 229 s over 4 or 5
-levels) and the run without mismatch 632 s, all under the CI's full load, against the 600 s budgeted
-(signoff/pending, macro_budget).
+In every run the search outputs reached the port latches at least 8.24 ns before they closed and
+held 1.04 ns after, the user port had at least 4.78 ns of setup and 4.92 ns of hold as the bench
+drives it, and the latches reopened 140 to 372 ps after the later of WLEN and WE_P. A run with
+mismatch took 1306 to 1956 s of CPU (search 941 to 1260 s, user test 82 to 109 s, sweep 207 to
+608 s, the ff_hot sweeps over twelve levels before the sweep learnt to end where the rail does not
+follow VREF) and the run without mismatch 1074 s, with 13 runs on 8 cores, against the 600 s
+budgeted (signoff/pending, macro_budget).
 
 The other rows, from the runs named beside them:
 

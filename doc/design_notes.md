@@ -331,6 +331,31 @@ operating point differs in the last digits, so each of these stops hangs on the 
 as the earlier ones did. No option bounds the step only where a latch regenerates, and flat clock
 corners that bound it everywhere cost more than the budget allows, so these rows stay open.
 
+**A step guard that the circuit cannot see.** A wrapper around the kit's OSDI libraries (run
+outside the project, for debugging only) printed the Newton iterates of the remaining stops. At
+ss_hot sample 1 the failing step of 530 ps began 3.2 ns after an edge, while the replica bit line
+fell slowly and nothing limited the step, and spanned the sense enable's rise. With a first guard
+that held every step of the clock's high phase in an access cycle to about 100 ps, the same run
+went past 1.553 us and stopped at 2.062 us instead, on a step of 84 ps that began with the sense
+enable at 0.72 V: in it the eight sense amplifiers and the set stages of the eight output latches
+regenerated together, the iterates went from 2 to 17 V in them, then to 470 V in an output
+latch's keeper and to 3.7 kV in the array, and every retry started from there. So the step must be
+short from the start of a regeneration, not only bounded. The bench now holds a step guard
+(benches/step_guard.spice): a sine on 1 pF that a digital enable switches on bounds the step
+through the charge error control to about a tenth of its period, 100 ps at 1 GHz while the clock
+is high in an access cycle and about 20 ps at 5 GHz while the sense enable is above 15 % of VDD
+and an output latch has not resolved, or while both storage nodes of a row-15 cell are above 15 %
+of VDD. Its enables come from adc_bridge inputs and XSPICE gates. A first version read the nodes
+through a behavioural source instead, which put the macro's nodes in the guard's matrix rows: ff_hot
+and fs_hot sample 2 then found no operating point, and the guard never quite switched off (a few
+millivolts of enable still cut the step), so a run took 1326 to 1448 s of CPU. With the adc_bridge
+enables the operating points are found as before. The adc_bridge's default rise and fall delays are
+1 ns, and the first runs with it left them so: ss_hot sample 1 stopped at 1.082 us and ss_cold
+sample 2 at 1.112 us, each with the sense enable at 0.72 to 0.74 V and the fast enable still off, and
+ff_hot and fs_hot sample 1 stopped in their searches. The bridges now switch in 1 ps, and
+tests/test_step_guard.py checks on a small deck that the step is bounded from 0.2 ns after an
+enable rises, at a tenth of each sine's period, and that without an enable the guard adds nothing.
+
 **Two draws found no operating point.** ff_hot and fs_hot sample 2 ended their operating point with
 "transient op failed". Source stepping alone fails there, and it succeeds after ten gmin steps that
 fail first, at about 10 s more a run, so the macro deck sets gminsteps=10 (operating point of copies
