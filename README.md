@@ -43,7 +43,8 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from `signoff sim signoff/moswlvm.toml macro` on commit @@C@@, which ran the 13
+Macro figures are from `signoff sim signoff/moswlvm.toml macro` on the tree of commit f31117d before its
+sweep stall rule was added (the rule ends only the ff_hot sweeps earlier), which ran the 13
 macro runs that the locked rows need at once on 8 cores. The periphery and regulator are schematic,
 and the cell and precharge are extracted. Every run finished: the bench now holds a step guard
 (benches/step_guard.spice, doc/design_notes.md, Macro bench) that bounds the time step while the
