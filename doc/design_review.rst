@@ -166,9 +166,14 @@ name their run in the README's table of results.
        stops at clock edges came from the pulse clock, which lost the breakpoint at the end of a
        rising edge when a step landed one rounding step short of its start. With every corner of the
        clock written out and ten gmin steps before source stepping, six of twelve mismatch runs
-       finish in the clean-clone CI of 2b110b0 (four before), with 0 bit errors. The other six stop
-       where the sense amplifier, the output latch or a written cell regenerates inside a long
-       step: pending (signoff/pending, function).
+       finish in the clean-clone CI of 2b110b0 (four before), with 0 bit errors. The other six
+       stopped where the sense amplifier, the output latch or a written cell regenerates inside a
+       long step. A step guard in the bench (benches/step_guard.spice), a sine on 1 pF switched on
+       through adc_bridge inputs, now bounds the step to about 100 ps while the clock is high in an
+       access cycle and to about 20 ps while a sense stage or a row-15 cell is between its rails:
+       all 13 macro runs finish with 0 bit errors in the clean-clone CI of bdbf1ee and in
+       `signoff sim signoff/moswlvm.toml macro` on the tree of f31117d (tests/test_step_guard.py
+       checks the guard's steps on a small deck).
    * - DR18
      - A correct lock at code 0 could score below 10 mV through the sweep's quantization.
      - moderate
@@ -190,9 +195,8 @@ name their run in the README's table of results.
      - ADDR, DIN, WE and EN are latched in the periphery (port_latch, transparent in the low phase),
        behind a mux (in_mux) that takes the controller's outputs until CAL_DONE. The controller's
        outputs are constrained from the CLK pin and carry their routed delays into the macro bench.
-     - read_access at ss_cold sample 2: 1.98 ns (macro bench, schematic periphery, extracted cell);
-       the other ss_cold and ss_hot runs stop (signoff/pending, read_access). The port bench gives
-       the pin setup and hold at every corner (doc/datasheet.md).
+     - read_access: 2.08 and 1.97 ns at ss_cold and 2.10 and 2.03 ns at ss_hot (macro bench,
+       schematic periphery, extracted cell, clean-clone CI of bdbf1ee). The port bench gives the pin setup and hold at every corner (doc/datasheet.md).
    * - DR21
      - 550 idle and 50 access cycles a macro run, 13 to 17.5 CPU minutes even with shorter waits.
      - serious
@@ -201,7 +205,8 @@ name their run in the README's table of results.
        access, and the CPU time of each phase printed.
      - A search over one row is 248 cycles. CPU: 645 s at tt without mismatch and 853 s with
        mismatch (ss_cold sample 2, search 613 s, sweep 198 s) with eight runs on the machine, over
-       the 600 s budgeted (signoff/pending, macro_budget).
+       the 600 s budgeted. With the step guard of DR17 every run finishes: 820 to 1037 s with
+       mismatch and 663 s without in the clean-clone CI of bdbf1ee (signoff/pending, macro_budget).
    * - DR22
      - The model's mean is compared with the mean of 12 swept cells, which hides an error in sigma.
      - serious

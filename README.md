@@ -43,9 +43,9 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from `signoff sim signoff/moswlvm.toml macro` on the tree of commit f31117d before its
-sweep stall rule was added (the rule ends only the ff_hot sweeps earlier), which ran the 13
-macro runs that the locked rows need at once on 8 cores. The periphery and regulator are schematic,
+Macro figures are from the clean-clone `.ci/run` of commit bdbf1ee, whose `signoff run
+signoff/moswlvm.toml` ran the 13
+macro runs that the locked rows need, with the other benches, on 8 cores. The periphery and regulator are schematic,
 and the cell and precharge are extracted. Every run finished: the bench now holds a step guard
 (benches/step_guard.spice, doc/design_notes.md, Macro bench) that bounds the time step while the
 clock is high in an access cycle and while a sense stage or a cell regenerates, where six of the
@@ -57,20 +57,21 @@ ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2
 |---|---|---|---|---|
 | function_tt | macro.bit_errors | 0 | 0 | extracted cell, schematic periphery |
 | analog_power | macro.p_analog_mw | <= 0.6 mW | 0.266 mW | same |
-| function | macro.bit_errors | 0 | 0 in all twelve runs with mismatch | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, 36.6, 32.1, 36.3, 41.8, 21.0, -, -, 26.1, 48.6, 27.1, 34.3 mV (unmet at ff_hot: the rail does not follow VREF) | same |
+| function | macro.bit_errors | 0 | 0 in all twelve runs with mismatch (the row names ten, without ss_hot) | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, 36.6, 32.1, 36.3, (41.8, 21.0), -, -, 26.1, 48.6, 27.1, 34.3 mV (unmet at ff_hot: the rail does not follow VREF; the row does not name ss_hot) | same |
 | read_access | macro.t_read_ns | <= 3.5 ns | 2.08 and 1.97 ns at ss_cold, 2.10 and 2.03 ns at ss_hot (1.32 ns at tt) | same |
 | sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.3, 90.0, 80.0, 105.3, 90.4, 85.8, 71.3, 101.7, 99.5, 101.4, 94.4, 85.6, 75.6 mV | same |
 | input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4657 ps | same |
 | wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.108 to 0.301 ns | same |
 
 In every run the search outputs reached the port latches at least 8.24 ns before they closed and
-held 1.04 ns after, the user port had at least 4.78 ns of setup and 4.92 ns of hold as the bench
-drives it, and the latches reopened 140 to 372 ps after the later of WLEN and WE_P. A run with
-mismatch took 1306 to 1956 s of CPU (search 941 to 1260 s, user test 82 to 109 s, sweep 207 to
-608 s, the ff_hot sweeps over twelve levels before the sweep learnt to end where the rail does not
-follow VREF) and the run without mismatch 1074 s, with 13 runs on 8 cores, against the 600 s
-budgeted (signoff/pending, macro_budget).
+held 1.03 ns after, the user port had at least 4.78 ns of setup and 4.92 ns of hold as the bench
+drives it, and the latches reopened 140 to 372 ps after the later of WLEN and WE_P. Both ff_hot
+sweeps ended after three levels, where the rail had followed VREF by 3.3 and 3.2 mV of the 7.5 mV
+asked. A run with mismatch took 820 to 1037 s of CPU (search 575 to 756 s, user test 55 to 77 s,
+sweep 141 to 335 s) and the run without mismatch 663 s, under the CI's full load, against the 600 s
+budgeted (signoff/pending, macro_budget). `signoff sim signoff/moswlvm.toml macro` on the tree of
+f31117d before its sweep stall rule, with 13 runs at once on 8 cores, gave the same figures.
 
 The other rows, from the runs named beside them:
 
@@ -91,14 +92,14 @@ The other rows, from the runs named beside them:
 | logic_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.086 ns (fast) | same | same | same |
 | logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
-The `.ci/run` of 2b110b0 on a clean clone with an empty HOME exited 0 after 3435 s on 8 cores (57
-minutes wall) and printed 358.1 CPU minutes: 273 tests passed, sram_cell and sram_array ended SIGNOFF
-PASS, and moswlvm ended SIGNOFF OPEN (14 of 21 spec items passed, every failing row on the pending
-list, both planted faults caught). A model run took 13 to 14 minutes. A second clean-clone
-`.ci/run`, of cf340ee (which differs from 2b110b0 in documents and signoff/pending only), gave the
-same figures and verdicts and exited 0 after 3386 s and 357.4 CPU minutes, with its finished macro
-runs with mismatch at 747 to 862 s of CPU and the run without mismatch at 697 s. reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (same
-CI, schematic).
+The `.ci/run` of bdbf1ee on a clean clone with an empty HOME finished after 3121 s on 8 cores (52
+minutes wall) and printed 366.6 CPU minutes: 276 tests passed, sram_cell and sram_array ended SIGNOFF
+PASS, and moswlvm ended SIGNOFF OPEN (19 of 21 spec items passed; cal_margin, with no figure at
+ff_hot, and reg_level are on the pending list; both planted faults caught). A model run took 13 to
+14 minutes (fit 209 to 254 s of CPU, direct sweep 542 to 625 s). The table above of the other rows is from
+the CI of 2b110b0, whose benches have not changed since; the CI of bdbf1ee gave the same worst
+figure for each of them (report.json). reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (CI of
+2b110b0, schematic).
 
 The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
 Liberty, 100 MHz) places 458 cells on a 24,787 um2 die (14,747 um2 core) and routes them without a

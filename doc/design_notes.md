@@ -355,6 +355,21 @@ sample 2 at 1.112 us, each with the sense enable at 0.72 to 0.74 V and the fast 
 ff_hot and fs_hot sample 1 stopped in their searches. The bridges now switch in 1 ps, and
 tests/test_step_guard.py checks on a small deck that the step is bounded from 0.2 ns after an
 enable rises, at a tenth of each sine's period, and that without an enable the guard adds nothing.
+In `signoff sim signoff/moswlvm.toml macro` on the tree of f31117d (13 runs at once on 8 cores) every
+run finished with 0 bit errors, read access 2.08 and 1.97 ns at ss_cold and 2.10 and 2.03 ns at
+ss_hot, split at SAE 71.3 to 105.3 mV, and cal_margin 26.1 to 48.6 mV at tt, ss_cold, sf_cold and fs_hot (21.0 and 41.8 mV at ss_hot,
+which the row does not name).
+The guard costs about 20 % more Newton iterations (tt without mismatch 72,938 against 60,638 at
+ss_hot before), and a run with mismatch took 1306 to 1956 s of CPU under that load. In the
+clean-clone CI of bdbf1ee, with the stall rule below and the other benches on 8 cores, the same figures came
+out, and a run with mismatch took 820 to 1037 s (the CI of cf340ee: 747 to 862 s for the six that
+finished) and the run without mismatch 663 s.
+
+**The ff_hot sweep ran out of levels.** With every run finishing, both ff_hot runs spent twelve
+sweep levels (582 and 608 s of CPU) while the rail fell 9.2 mV for 32.5 mV of VREF and every cell
+passed (the regulator's level error at ff_hot). The sweep now ends after three coarse levels when
+the rail has followed VREF by less than half of the 15 mV that they ask for, and prints how far it
+moved (SWEEPSTALL); the post script reports it beside the missing margin.
 
 **Two draws found no operating point.** ff_hot and fs_hot sample 2 ended their operating point with
 "transient op failed". Source stepping alone fails there, and it succeeds after ten gmin steps that
