@@ -96,7 +96,10 @@ The `.ci/run` of bdbf1ee on a clean clone with an empty HOME finished after 3121
 minutes wall) and printed 366.6 CPU minutes: 276 tests passed, sram_cell and sram_array ended SIGNOFF
 PASS, and moswlvm ended SIGNOFF OPEN (19 of 21 spec items passed; cal_margin, with no figure at
 ff_hot, and reg_level are on the pending list; both planted faults caught). A model run took 13 to
-14 minutes (fit 209 to 254 s of CPU, direct sweep 542 to 625 s). The table above of the other rows is from
+14 minutes (fit 209 to 254 s of CPU, direct sweep 542 to 625 s). A second clean-clone `.ci/run`, of
+ae43910 (documents and signoff/pending only after bdbf1ee), exited 0 after 3128 s and 365.8 CPU
+minutes with the same figures and verdicts; its macro runs with mismatch took 803 to 1044 s of CPU
+and the run without mismatch 661 s. The table above of the other rows is from
 the CI of 2b110b0, whose benches have not changed since; the CI of bdbf1ee gave the same worst
 figure for each of them (report.json). reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (CI of
 2b110b0, schematic).
