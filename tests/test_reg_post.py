@@ -145,17 +145,22 @@ def code_bits(codes):
 
 
 def staircase(plan, step=0.1e-9, hold=1e-6):
-    """Waveform for plan = [(code, level, shape)], shape(t) is the error after the edge in volts."""
+    """Waveform for plan = [(code, level, shape)] or [(code, level, shape, hold)].
+
+    shape(t) is the error after the edge as a fraction of the step."""
     times, values, codes = [], [], []
     previous = plan[0][1]
-    for index, (code, level, shape) in enumerate(plan):
-        t = np.arange(0, hold, step)
-        start = index * hold
+    start = 0.0
+    for index, entry in enumerate(plan):
+        code, level, shape = entry[:3]
+        length = entry[3] if len(entry) > 3 else hold
+        t = np.arange(0, length - step / 2, step)
         error = shape(t) * (previous - level) if index else np.zeros_like(t)
         times.append(start + t)
         values.append(level + error)
         codes.extend([code] * len(t))
         previous = level
+        start += length
     return np.concatenate(times), np.concatenate(values), np.array(codes)
 
 
@@ -193,6 +198,32 @@ def test_slowest_step_is_picked_in_either_order(first, second):
     _, steps = step_post.analyse(time, value, codes)
     assert max(s["coarse"] for s in steps) == pytest.approx(100e-9 * math.log(5), rel=0.01)
     assert max(s["tenth"] for s in steps) == pytest.approx(100e-9 * math.log(10), rel=0.01)
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_short_hold_is_settled_against_the_longest_hold(short_first):
+    print("step_post: 0 to 15 with a 100 ns time constant, held 600 ns once and 3 us once")
+    # By hand: 375 mV settles to 5 mV in 100 ln(75) = 431.7 ns. Against the short hold's own end,
+    # still 0.93 mV low, the band sits 1 mV low and the rail would enter it at about 413 ns.
+    creep = exponential(100e-9)
+    short = [(15, 0.975, creep, 0.6e-6), (0, 0.600, exponential(20e-9), 1e-6)]
+    long = [(15, 0.975, creep, 3e-6), (0, 0.600, exponential(20e-9), 1e-6)]
+    plan = [(0, 0.600, None, 1e-6)] + (short + long if short_first else long + short)
+    time, value, codes = staircase(plan, step=0.5e-9)
+    levels, steps = step_post.analyse(time, value, codes)
+    up = [s for s in steps if s["to"] == 15]
+    assert levels[15] == pytest.approx(0.975, abs=1e-6)
+    assert [s["coarse"] for s in up] == pytest.approx([431.7e-9, 431.7e-9], abs=1e-9)
+    assert max(s["coarse"] for s in steps) == pytest.approx(431.7e-9, abs=1e-9)
+
+
+def test_holds_of_equal_length_are_averaged():
+    print("step_post: code 1 held twice for 500 ns, ending 1 mV high and 1 mV low, gives 625 mV")
+    flat = lambda t: 0.0 * t
+    plan = [(0, 0.600, None), (1, 0.626, flat), (2, 0.650, flat), (1, 0.624, flat), (0, 0.600, flat)]
+    time, value, codes = staircase(plan, step=1e-9, hold=0.5e-6)
+    levels, _ = step_post.analyse(time, value, codes)
+    assert levels[1] == pytest.approx(0.625, abs=1e-6)
 
 
 def write_step_wave(path, time, value, codes):

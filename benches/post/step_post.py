@@ -64,12 +64,11 @@ def final_level(time, value, end):
     return float(np.mean(value[inside]))
 
 
-def settle_time(time, value, start, end, band):
-    """Time after start until value stays within band of its level at end.
+def settle_time(time, value, start, end, band, final):
+    """Time after start until value stays within band of final.
 
     Returns the time and a flag that is False when the value was still outside the
     band in the final window, where the time is then only a lower bound."""
-    final = final_level(time, value, end)
     inside = (time >= start) & (time <= end)
     segment_time = time[inside]
     error = np.abs(value[inside] - final)
@@ -87,6 +86,22 @@ def settle_time(time, value, start, end, band):
     return entry - start, settled
 
 
+def settled_levels(time, value, segments):
+    """Level of each code, from its longest hold.
+
+    A full-scale step still creeps at the end of a short hold, so a step is settled against
+    the level of the longest hold of its code. Holds within EDGE_GROUP of the longest are
+    averaged, which takes the mean of the approach from above and from below."""
+    longest = {}
+    for start, end, code in segments:
+        longest[code] = max(longest.get(code, 0.0), end - start)
+    levels = {}
+    for start, end, code in segments:
+        if end - start >= longest[code] - EDGE_GROUP:
+            levels.setdefault(code, []).append(final_level(time, value, end))
+    return {code: float(np.mean(v)) for code, v in levels.items()}
+
+
 def analyse(time, value, codes):
     edges = find_edges(time, codes)
     if not edges:
@@ -96,18 +111,17 @@ def analyse(time, value, codes):
     for i, (start, code) in enumerate(boundaries):
         end = boundaries[i + 1][0] if i + 1 < len(boundaries) else float(time[-1])
         segments.append((start, end, code))
-    levels = {}
-    for start, end, code in segments:
-        levels.setdefault(code, []).append(final_level(time, value, end))
+    levels = settled_levels(time, value, segments)
     steps = []
     for i in range(1, len(segments)):
         start, end, code = segments[i]
-        coarse, coarse_ok = settle_time(time, value, start, end, COARSE_BAND)
-        tenth, tenth_ok = settle_time(time, value, start, end, TENTH_BAND)
-        fine, fine_ok = settle_time(time, value, start, end, FINE_BAND)
+        final = levels[code]
+        coarse, coarse_ok = settle_time(time, value, start, end, COARSE_BAND, final)
+        tenth, tenth_ok = settle_time(time, value, start, end, TENTH_BAND, final)
+        fine, fine_ok = settle_time(time, value, start, end, FINE_BAND, final)
         steps.append({"from": segments[i - 1][2], "to": code, "coarse": coarse, "coarse_ok": coarse_ok,
                       "tenth": tenth, "tenth_ok": tenth_ok, "fine": fine, "fine_ok": fine_ok})
-    return {code: float(np.mean(v)) for code, v in levels.items()}, steps
+    return levels, steps
 
 
 def main():
