@@ -137,7 +137,8 @@ word once more before it raises CAL_ERR. Each trial at code c waits N_SETTLE = 4
 settles to a tenth of a step in 365 ns at ss_hot, the slowest corner), then writes ~P, reads it,
 writes P and reads it, all at code c. A binary search over the codes finds c*, the lowest passing code, in four
 trials, with a fifth at code 15 only when all four failed. The lock is code 0 for c* = 0, c* + 1
-otherwise, and code 15 with CAL_ERR when c* = 15 or nothing passed. CAL_DONE rises N_SETTLE cycles
+otherwise, and code 15 with CAL_ERR when c* = 15 or nothing passed. The lock holds only near the
+supply and temperature of the search, so repeat the search when either moves. CAL_DONE rises N_SETTLE cycles
 after the lock, and the port then belongs to you from the next rising edge. Every access that the
 controller issues passes the same latches as the port, so it runs one cycle after the controller's
 edge, and its read data is compared at the edge after that. A search over one row takes 248 cycles

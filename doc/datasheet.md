@@ -140,6 +140,12 @@ and after each trial, for the latency of the input latches.
 The lock lies one to two steps (nominally 25 to 50 mV) above the weakest cell's write threshold, and
 the specification asks for 10 to 55 mV.
 
+The lock holds at the supply and temperature of the search. A cell's write threshold rises with VDD
+and as the chip cools, by more than the lock's margin over the operating ranges. A lock made at a low
+supply or a high temperature therefore fails to write some cells once the supply rises or the chip
+cools across the range. To repeat the search after either moves, hold RST_N low again for at least
+1 us, and write your data again after CAL_DONE, because the search overwrites the rows in scope.
+
 ![Power-up search](power_up_search.png)
 
 *Power-up search at tt without mismatch. RST_N rises at 35 ns, the trials run at codes 7, 3, 5 and
@@ -166,7 +172,8 @@ Set EXT_WL high before you release RST_N if you want to drive VDD_WL yourself, f
 the array at a chosen word-line level. The regulator, its pass device and its bleed are then off, no
 search runs, and CAL_DONE rises three cycles after RST_N with CAL_ERR low. You must drive VDD_WL from
 its pin for as long as EXT_WL is high, because nothing else holds the rail. The regulator then draws
-only leakage (0.32 uA at most, at ff_hot). The read SNM is measured with the word line at 0.975 V,
+only leakage (0.32 uA at most, at ff_hot). The feedback ladder (50 kOhm in all) stays across VDD_WL, so your source
+must also supply VDD_WL / 50 kOhm. The read SNM is measured with the word line at 0.975 V,
 and read stability falls as the word line rises, so keep a forced level at or below 0.975 V. With EXT_WL low you may observe VDD_WL on its pin, but the
 pin must not load the rail.
 
