@@ -26,15 +26,15 @@ name their run in the README's table of results.
        at least the measured settling to 2.5 mV), and a sweep on the regulated rail itself.
        Thresholds and the locked level are both the rail just before the pulse.
      - reg_step prints every step and ``t_settle_fine_ns``; the macro bench prints
-       ``wl_margin_mv``. Every step lies between 18.8 and 25.5 mV at the five corners, and the
-       residue falls under 2.5 mV within 364.9 ns at ss_hot, the slowest corner
+       ``wl_margin_mv``. Every step lies between 18.9 and 25.5 mV at the six corners, and the
+       residue falls under 2.5 mV within 317.1 ns at ss_hot, the slowest corner
        (``t_settle_tenth_ns``), inside N_SETTLE. The 25 +- 1 mV step budget was replaced by DR16.
    * - DR2
      - A plain 5T OTA loop cannot reach 50 degrees without losing step accuracy.
      - serious
      - Miller capacitor with a nulling rppd from VDD_WL to the pass gate, pass sized for 105 mV
        at ss_cold code 15.
-     - reg_loop over all codes: 61.07 degrees worst (tt, code 0) over the five corners. The loop
+     - reg_loop over all codes: 56.99 degrees worst (fs_hot, code 0) over the six corners. The loop
        gain of 40 dB at every code was replaced by DR16.
    * - DR3
      - A sweep that starts a level with the cell already holding the first write's value reports
@@ -145,9 +145,9 @@ name their run in the README's table of results.
      - serious
      - Steps of 12.5 to 30 mV, residue under 0.5 mV within N_SETTLE, settling closed by bandwidth, and
        the level error a project row of 15 mV.
-     - reg_step: every step 18.8 to 25.5 mV, settling 133.6 to 262.6 ns, fine settling at most
-       469.6 ns. reg_level misses at ff_hot (74.2 mV) and sf_cold (23.9 mV) after three recorded
-       attempts: pending.
+     - reg_step: every step 18.9 to 25.5 mV, settling 137.1 to 249.9 ns, fine settling at most
+       480.0 ns. reg_level misses at ff_hot (74.2 mV), sf_cold (23.9 mV) and ss_hot (15.8 mV) after
+       three recorded attempts: pending.
    * - DR17
      - With mismatch, writes near a threshold stop the transient as well as the supply ramp.
      - serious
@@ -187,7 +187,7 @@ name their run in the README's table of results.
      - A pass graded in segments, the number on chosen once before the search from the pass gate's
        position against the mirror's balance point.
      - Open: the regulator's window is the next part of the work (signoff/pending, regulator_window,
-       cal_margin and reg_level). reg_step at ss_hot, the new corner, gives 16.0 mV of level error.
+       cal_margin and reg_level). reg_step at ss_hot, the new corner, gives 15.8 mV of level error.
    * - DR20
      - A user read waited for tog, a controller output that the routed controller drives up to 1.15
        ns after CLK.
@@ -245,14 +245,20 @@ name their run in the README's table of results.
        the search outputs, reopening 360 ps after the later of WLEN and WE_P. The port bench moves ADDR0
        and DIN exactly at the falling edge of a write without corrupting either cell at all five
        corners.
+   * - DR28
+     - reg_step settled the 0-to-15 step against a level still creeping, so ss_hot read 294.6 ns
+       instead of 303.5 ns.
+     - minor
+     - Full-scale steps held 3 us, Cc 0.45 pF, Rz 50 kOhm.
+     - reg_settling: 249.9 ns at ss_hot.
    * - R1
      - No row checks the absolute level of VDD_WL, so a regulator that cannot bring code 0 below
        0.75 V at ff_hot still passes cal_margin while the real margin is 100 mV.
      - serious
      - The project's own row reg_level holds ``reg_step.level_error_mv`` to 15 mV at every
        corner.
-     - reg_level: met at tt, ss_cold and fs_hot (11.4 to 12.4 mV), missed at ff_hot (74.2 mV) and
-       sf_cold (23.9 mV) after three recorded attempts: pending.
+     - reg_level: met at tt, ss_cold and fs_hot (11.4 to 12.4 mV), missed at ff_hot (74.2 mV),
+       sf_cold (23.9 mV) and ss_hot (15.8 mV) after three recorded attempts: pending.
    * - R2
      - The direct sweep reads back at the trial level, so an SAE fault below some level looks like
        a write threshold and the sweep agrees with a wrong lock.

@@ -79,11 +79,11 @@ The other rows, from the runs named beside them:
 |---|---|---|---|---|---|---|
 | rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 132.5 mV worst (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` in the CI of 2b110b0 | extracted cell |
 | array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml`, same CI | extracted array |
-| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 61.1, 62.5, 64.7, 85.7, 64.5, 61.8 deg | tt, ss_cold, ss_hot, ff_hot, sf_cold, fs_hot | `signoff run signoff/moswlvm.toml`, same CI | schematic |
-| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 150.9, 234.6, 294.6, 166.5, 133.6, 262.3 ns | same | same | schematic |
-| reg_startup | reg_start.t_start_ns | <= 1000 ns | 179.1, 365.2, 398.4, 30.3, 145.8, 313.7 ns | same | same | schematic |
-| reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.5, 16.0, 74.2, 23.9, 12.3 mV (unmet at ss_hot, ff_hot, sf_cold) | same | same | schematic |
-| sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt, 30 samples | same | schematic |
+| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 57.2, 59.6, 59.9, 83.8, 61.6, 57.0 deg | tt, ss_cold, ss_hot, ff_hot, sf_cold, fs_hot | `signoff sim signoff/moswlvm.toml reg_loop reg_step reg_start` at the six corners, 0.45 pF and 50 kOhm compensation | schematic |
+| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 148.9, 192.5, 249.9, 156.9, 137.1, 220.4 ns | same | same | schematic |
+| reg_startup | reg_start.t_start_ns | <= 1000 ns | 142.4, 322.1, 348.0, 94.2, 116.3, 270.0 ns | same | same | schematic |
+| reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 15.8, 74.2, 23.9, 12.1 mV (unmet at ss_hot, ff_hot, sf_cold) | same | same | schematic |
+| sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt, 30 samples | `signoff run signoff/moswlvm.toml` in the CI of 2b110b0 | schematic |
 | model_agreement | model.thr_mean_error_mv | <= 30 mV | 5.91, 1.31, 5.78, 2.11, 5.45, 0.77, 6.65, 0.13, 5.95, 1.99 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot; samples 1 and 2) | 5 corners x 2 samples | same | model against the bench's own direct sweep (extracted cell, schematic periphery) |
 | fail_bits_64k (stretch) | model.fail_bits_64k | <= 0.1 | 0.0037, 0.0010, 0.0013, 0.0033, 0.0048, 0.0027, 2.51, 0.49, 0.0035, 0.0034 (missed at sf_cold) | same | same | model |
 | logic_bench | logic.failures | 0 | 0 of 5374 checks | none (Icarus) | same | logic |
@@ -134,7 +134,7 @@ I/O bit b uses columns 2b and 2b+1. The search pattern is the checkerboard P(r,c
 While RST_N is low the code is 15 and the regulator starts. After RST_N rises the controller waits
 N_START = 4 cycles, writes P to every word in scope at code 15 and reads it back, writing a failing
 word once more before it raises CAL_ERR. Each trial at code c waits N_SETTLE = 40 cycles (the rail
-settles to a tenth of a step in 365 ns at ss_hot, the slowest corner), then writes ~P, reads it,
+settles to a tenth of a step in 317 ns at ss_hot, the slowest corner), then writes ~P, reads it,
 writes P and reads it, all at code c. A binary search over the codes finds c*, the lowest passing code, in four
 trials, with a fifth at code 15 only when all four failed. The lock is code 0 for c* = 0, c* + 1
 otherwise, and code 15 with CAL_ERR when c* = 15 or nothing passed. The lock holds only near the

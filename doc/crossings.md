@@ -16,24 +16,25 @@ cell, precharge and array extracted. You can repeat them with `make crossings`, 
 
 ## Blocks
 
-Figures from `signoff sim crossings/crossings.toml reg_loop reg_step reg_start rsnm sa_offset leakage
---corner ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0` (schematic regulator and
-sense amplifier, extracted cell and array).
+The regulator's figures are from `signoff sim crossings/crossings.toml reg_loop reg_step reg_start
+--corner ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0` with the present 0.45 pF
+and 50 kOhm compensation, and the others from the same command with rsnm, sa_offset and leakage
+(schematic regulator and sense amplifier, extracted cell and array).
 
 | figure | limit | ss_cold_high | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|
-| reg_loop.pm_deg, worst code | >= 50 deg | 61.84 | 58.75 | 57.64 | 91.50 |
-| reg_step.t_settle_ns | <= 300 ns | 161.7 | 235.8 | 176.8 | 270.8 |
-| reg_step.t_settle_fine_ns, to 0.5 mV | <= 600 ns (N_SETTLE) | 257.8 | 443.4 | 332.5 | 395.6 |
-| reg_step.step_min_mv / step_max_mv | 12.5 to 30 mV | 24.90 / 25.33 | 18.84 / 25.18 | 21.31 / 24.89 | 19.04 / 26.32 |
-| reg_step.level_error_mv (project row) | <= 15 mV | 13.85 | 8.84 | 15.00 | **120.88** |
-| reg_start.t_start_ns | <= 1000 ns | 211.7 | 237.9 | 254.9 | 204.4 |
+| reg_loop.pm_deg, worst code | >= 50 deg | 59.41 | 53.93 | 54.02 | 90.10 |
+| reg_step.t_settle_ns | <= 300 ns | 161.2 | 197.7 | 142.9 | 257.5 |
+| reg_step.t_settle_tenth_ns, to 2.5 mV | <= 400 ns (N_SETTLE) | 178.8 | 256.4 | 181.5 | 291.2 |
+| reg_step.step_min_mv / step_max_mv | 12.5 to 30 mV | 24.90 / 25.33 | 18.94 / 25.18 | 21.32 / 24.88 | 19.06 / 26.33 |
+| reg_step.level_error_mv (project row) | <= 15 mV | 13.81 | 8.77 | **15.08** | **120.85** |
+| reg_start.t_start_ns | <= 1000 ns | 180.4 | 200.6 | 223.1 | 177.7 |
 | rsnm.rsnm_mv, nominal cell | >= 120 mV | 402.88 | 175.04 | 283.35 | 262.23 |
 | sa_offset.sae_to_dout_ns | <= 0.4 ns (budget) | 0.200 | 0.213 | 0.323 | 0.155 |
 | leakage.i_array_ua | <= 1 uA | 0.00089 | 0.30725 | 0.00029 | 0.34859 |
 
-Every locked row holds at every crossing. The project's level row misses at ff_passive_wcs by the
-same mechanism as at ff_hot, only further: fast PMOS and slow rppd at 1.32 V put the pass gate near
+Every locked row holds at every crossing. The project's level row misses at ss_passive_bcs by
+0.08 mV, and at ff_passive_wcs by the same mechanism as at ff_hot, only further: fast PMOS and slow rppd at 1.32 V put the pass gate near
 0.75 V, above the top of the five-transistor OTA's output range, and the loop gain falls to 15 dB.
 Every step still lies between 19 and 26.3 mV there, so the lock window is kept, and the case is listed
 in signoff/pending with the level row.
@@ -42,7 +43,8 @@ in signoff/pending with the level row.
 
 Figures from `signoff sim crossings/crossings.toml macro --corner
 ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0` (schematic periphery, drawn cell
-and precharge extracted, no mismatch, with the macro bench's chgtol of 1e-15).
+and precharge extracted, no mismatch, with the macro bench's chgtol of 1e-15). These runs predate the
+regulator's present compensation and were not repeated with it.
 
 | figure | limit | ss_cold_high | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|

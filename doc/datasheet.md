@@ -114,12 +114,12 @@ With the port latches, read access (clock edge to sense output) is 1.32 ns at tt
 
 ## Power-up search
 
-While RST_N is low the code is 15 (0.975 V) and the regulator starts, which takes at most 398 ns
+While RST_N is low the code is 15 (0.975 V) and the regulator starts, which takes at most 348 ns
 (reg_start at ss_hot), well inside the 1 us that RST_N stays low. After RST_N rises the controller
 waits N_START = 4 cycles, then writes P to every word in scope at code 15 and reads it back. A word
 that fails is written once more, and a second failure raises CAL_ERR. Each trial at code c waits
 N_SETTLE = 40 cycles for the rail to settle, then writes ~P, reads it, writes P and reads it, all at
-code c. N_SETTLE covers the slowest settling to a tenth of a step, 364.9 ns at ss_hot (reg_step,
+code c. N_SETTLE covers the slowest settling to a tenth of a step, 317.1 ns at ss_hot (reg_step,
 schematic). A binary search
 finds c*, the lowest passing code, in four trials, with a fifth at code 15 only when all four failed.
 The lock is code 0 for c* = 0 and c* + 1 otherwise. When c* = 15 or nothing passed, the code stays 15
@@ -236,9 +236,9 @@ signoff/pending with its reason.
 | analog_power | <= 0.6 mW | 0.266 mW | tt, no mismatch | macro view | moswlvm |
 | rsnm | >= 120 mV, mean - 3 sigma | 132.5 mV | fs_hot, 30 samples | extracted cell | sram_cell |
 | array_leakage | <= 1 uA | 0.349 uA | ff_hot | extracted array | sram_array |
-| reg_phase_margin | >= 50 deg | 61.1 deg | tt | schematic | moswlvm |
-| reg_settling | <= 300 ns | 294.6 ns | ss_hot | schematic | moswlvm |
-| reg_startup | <= 1000 ns | 398.4 ns | ss_hot | schematic | moswlvm |
+| reg_phase_margin | >= 50 deg | 57.0 deg | fs_hot | schematic | moswlvm |
+| reg_settling | <= 300 ns | 249.9 ns | ss_hot | schematic | moswlvm |
+| reg_startup | <= 1000 ns | 348.0 ns | ss_hot | schematic | moswlvm |
 | model_agreement | <= 30 mV | 6.65 mV (sf_cold, sample 1) | 5 corners x 2 samples | model against its own direct sweep (extracted cell, schematic periphery) | moswlvm |
 | logic_bench | 0 failures | 0 of 5374 checks | no corner | logic in Icarus | moswlvm |
 | logic_reset | 0 unknown outputs | 0 | no corner | logic in Icarus | moswlvm |
@@ -247,7 +247,7 @@ signoff/pending with its reason.
 | logic_route | 0 violations | 0 | no corner | routed controller | moswlvm |
 | sense_offset (stretch) | <= 8 mV, sigma | 5.05 mV | tt, 30 samples | schematic | moswlvm |
 | fail_bits_64k (stretch) | <= 0.1 | unmet: 2.51 | sf_cold, sample 1 (0.49 in sample 2, 0.0010 to 0.0048 at the other corners) | model | moswlvm |
-| reg_level (project) | <= 15 mV | unmet: 74.2 mV (23.9 mV at sf_cold, 16.0 mV at ss_hot, 11.4 to 12.5 mV elsewhere) | ff_hot | schematic | moswlvm |
+| reg_level (project) | <= 15 mV | unmet: 74.2 mV (23.9 mV at sf_cold, 15.8 mV at ss_hot, 11.4 to 12.4 mV elsewhere) | ff_hot | schematic | moswlvm |
 | sense_split (project) | >= 50.3 mV | 71.3 mV | ss_hot, sample 2 | macro view | moswlvm |
 | input_interlock (project) | >= 50 ps | 4083 ps | ss_cold, sample 1 | macro view | moswlvm |
 | wl_rise (project) | <= 1 ns | 0.30 ns | fs_hot, sample 1 | macro view | moswlvm |
@@ -256,7 +256,9 @@ signoff/pending with its reason.
 The regulator level misses its row at ff_hot and sf_cold, because the five-transistor OTA's output
 leaves saturation before the pass gate reaches the level that it needs there. At ff_hot the rail then
 hardly follows the direct sweep's reference steps, so no cell fails in the sweep and cal_margin has no
-figure there. The steps between codes stay between 18.8 and 25.5 mV at every corner.
+figure there. At ss_hot code 15 sits 15.8 mV low, because the pass runs in triode with only 120 mV
+across it and its gate at the bottom of the OTA's range. The steps between codes stay between 18.9
+and 25.5 mV at every corner.
 
 The model's expected failing bits in a 64 kbit instance miss their stretch row at sf_cold, where
 thr0 is 842 mV and the weakest of 65,536 cells lies above the top code (0.975 V). A 64 kbit array

@@ -144,6 +144,35 @@ prints the regulator's VDD current: 0.32 uA at ff_hot (`signoff sim signoff/mosw
 reg_step at fs_hot gives the same settling (262.3 ns) and load margin at code 15 (14.8 mV), and
 reg_loop at ff_hot the same phase margin (85.7 degrees at code 0).
 
+**0-to-15 settling of 303.5 ns at ss_hot.** reg_step held every code for 600 ns and settled each
+step against the mean of the last 20 ns of its own hold. After the 0-to-15 step at ss_hot the rail
+was then still 0.43 mV below its settled 959.25 mV, so the 5 mV band sat low and the step read 294.6
+ns. The bench now holds both full-scale steps for 3 us and settles every step against the level of
+its code's longest hold, and the same schematic gives 303.5 ns (`signoff sim signoff/moswlvm.toml
+reg_step --corner ss_hot`). At ss_hot code 15 the pass runs in triode with 120 mV across it and its
+gate at 243 mV, 32 mV above the OTA load's saturation voltage. The loop gain there is 10.2 dB and
+crosses unity at 0.98 MHz, so after the slew the last 10 mV decay with a time constant of about
+110 ns. With no Miller gain from the pass, Cc alone sets that crossing. Copies of the reg_step and
+reg_loop decks at the six corners gave these trials:
+
+| change | 0-to-15 at ss_hot | worst phase margin | ff_hot level error |
+|---|---|---|---|
+| none (0.5 pF, 55 kOhm, 8 um pass) | 303.5 ns | 61.1 deg (tt) | 74.2 mV |
+| 9 um pass | 299.0 ns | 60.7 deg (tt) | 94.5 mV |
+| 10 um pass | 293.6 ns | 60.2 deg (tt) | 115.1 mV |
+| Cc 0.4 pF | 220.8 ns | 53.7 deg (tt) | 74.2 mV |
+| Cc 0.4 pF, Rz 65 and 70 kOhm | 245.3 and 256.2 ns | 53.1 and 52.1 deg (tt) | 74.2 mV |
+| Cc 0.45 pF, Rz 55, 50 and 45 kOhm | 263.2, 249.9 and 235.2 ns | 57.6 (tt), 57.0 (fs_hot) and 55.4 deg (fs_hot) | 74.2 mV |
+
+A wider pass raises the gate and the loop gain at the top codes, but it needs a higher gate at ff_hot
+code 0, where the OTA is already out of range, so it worsens that listed level miss by more than a
+tenth and was left out. A higher Rz slows the creep. Cc is now 0.45 pF with a 50 kOhm Rz. Cc sets no
+DC level, so every level, the power and the EXT_WL current are unchanged. Over the six corners
+(`signoff sim signoff/moswlvm.toml reg_step reg_loop reg_start`, schematic) the worst step settles in
+137.1 to 249.9 ns, to a tenth of a step in 149.5 to 317.1 ns, the phase margin is 56.99 deg at
+fs_hot and above elsewhere, and the start takes 94.2 to 348.0 ns. The 15-to-0 step dips further below
+its level before it settles (518.8 mV against 533.8 mV at ss_cold), inside the settling time.
+
 ## Word-line driver and replica
 
 **Word-line PMOS five times too weak at 0.6 V.** The first cut's 1.5 um PMOS was sized for a
