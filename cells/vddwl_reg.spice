@@ -54,7 +54,7 @@ xpassoff pgate ext_n vdd vdd sg13_lv_pmos w=0.50u l=0.13u             ; pulls th
 * crossing there (1.1 MHz at ss_hot code 15). A larger Cc lets the 0-to-15 step creep past 300 ns at
 * ss_hot, a smaller one costs phase at code 0.
 xcc vddwl miller cap_cmim w=17.29u l=17.29u                           ; 0.45 pF, sets the top codes' crossing with the pass in triode
-xrz miller pgate vss rppd w=1u l=194.0u                               ; 50 kOhm, zero below the crossing for phase at code 0
+xrz miller pgate vss rppd w=1u l=213.4u                               ; 55 kOhm, zero below the crossing for phase at code 0
 
 * output capacitor and bleed
 xcout0 vddwl vss cap_cmim w=40.8u l=40.8u                             ; four of 2.5 pF, 10 pF in all

@@ -27,14 +27,14 @@ name their run in the README's table of results.
        Thresholds and the locked level are both the rail just before the pulse.
      - reg_step prints every step and ``t_settle_fine_ns``; the macro bench prints
        ``wl_margin_mv``. Every step lies between 18.9 and 25.5 mV at the six corners, and the
-       residue falls under 2.5 mV within 317.1 ns at ss_hot, the slowest corner
+       residue falls under 2.5 mV within 333.2 ns at ss_hot, the slowest corner
        (``t_settle_tenth_ns``), inside N_SETTLE. The 25 +- 1 mV step budget was replaced by DR16.
    * - DR2
      - A plain 5T OTA loop cannot reach 50 degrees without losing step accuracy.
      - serious
      - Miller capacitor with a nulling rppd from VDD_WL to the pass gate, pass sized for 105 mV
        at ss_cold code 15.
-     - reg_loop over all codes: 56.99 degrees worst (fs_hot, code 0) over the six corners. The loop
+     - reg_loop over all codes: 57.58 degrees worst (tt, code 0) over the six corners. The loop
        gain of 40 dB at every code was replaced by DR16.
    * - DR3
      - A sweep that starts a level with the cell already holding the first write's value reports
@@ -145,8 +145,8 @@ name their run in the README's table of results.
      - serious
      - Steps of 12.5 to 30 mV, residue under 0.5 mV within N_SETTLE, settling closed by bandwidth, and
        the level error a project row of 15 mV.
-     - reg_step: every step 18.9 to 25.5 mV, settling 137.1 to 249.9 ns, fine settling at most
-       480.0 ns. reg_level misses at ff_hot (74.2 mV), sf_cold (23.9 mV) and ss_hot (15.8 mV) after
+     - reg_step: every step 18.9 to 25.5 mV, settling 130.5 to 263.2 ns, fine settling at most
+       502.1 ns. reg_level misses at ff_hot (74.2 mV), sf_cold (23.9 mV) and ss_hot (15.8 mV) after
        three recorded attempts: pending.
    * - DR17
      - With mismatch, writes near a threshold stop the transient as well as the supply ramp.
@@ -249,8 +249,8 @@ name their run in the README's table of results.
      - reg_step settled the 0-to-15 step against a level still creeping, so ss_hot read 294.6 ns
        instead of 303.5 ns.
      - minor
-     - Full-scale steps held 3 us, Cc 0.45 pF, Rz 50 kOhm.
-     - reg_settling: 249.9 ns at ss_hot.
+     - Full-scale steps held 3 us, Miller capacitor cut to 0.45 pF.
+     - reg_settling: 263.2 ns at ss_hot.
    * - R1
      - No row checks the absolute level of VDD_WL, so a regulator that cannot bring code 0 below
        0.75 V at ff_hot still passes cal_margin while the real margin is 100 mV.

@@ -79,9 +79,9 @@ The other rows, from the runs named beside them:
 |---|---|---|---|---|---|---|
 | rsnm | rsnm.rsnm_mv, mean - 3 sigma | >= 120 mV | 132.5 mV worst (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot | `signoff run signoff/sram_cell.toml` in the CI of 2b110b0 | extracted cell |
 | array_leakage | leakage.i_array_ua | <= 1 uA | 0.349 uA | ff_hot | `signoff run signoff/sram_array.toml`, same CI | extracted array |
-| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 57.2, 59.6, 59.9, 83.8, 61.6, 57.0 deg | tt, ss_cold, ss_hot, ff_hot, sf_cold, fs_hot | `signoff sim signoff/moswlvm.toml reg_loop reg_step reg_start` at the six corners, 0.45 pF and 50 kOhm compensation | schematic |
-| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 148.9, 192.5, 249.9, 156.9, 137.1, 220.4 ns | same | same | schematic |
-| reg_startup | reg_start.t_start_ns | <= 1000 ns | 142.4, 322.1, 348.0, 94.2, 116.3, 270.0 ns | same | same | schematic |
+| reg_phase_margin | reg_loop.pm_deg, worst code | >= 50 deg | 57.6, 59.4, 61.0, 84.6, 61.5, 58.1 deg | tt, ss_cold, ss_hot, ff_hot, sf_cold, fs_hot | `signoff sim signoff/moswlvm.toml reg_loop reg_step reg_start` at the six corners, 0.45 pF and 55 kOhm compensation | schematic |
+| reg_settling | reg_step.t_settle_ns, worst step | <= 300 ns | 147.3, 204.7, 263.2, 159.2, 130.5, 231.5 ns | same | same | schematic |
+| reg_startup | reg_start.t_start_ns | <= 1000 ns | 154.8, 333.5, 359.6, 85.3, 126.6, 279.8 ns | same | same | schematic |
 | reg_level (project) | reg_step.level_error_mv | <= 15 mV | 11.4, 12.4, 15.8, 74.2, 23.9, 12.1 mV (unmet at ss_hot, ff_hot, sf_cold) | same | same | schematic |
 | sense_offset (stretch) | sa_offset.offset_mv, sigma | <= 8 mV | 5.05 mV | tt, 30 samples | `signoff run signoff/moswlvm.toml` in the CI of 2b110b0 | schematic |
 | model_agreement | model.thr_mean_error_mv | <= 30 mV | 5.91, 1.31, 5.78, 2.11, 5.45, 0.77, 6.65, 0.13, 5.95, 1.99 mV (tt, ss_cold, ff_hot, sf_cold, fs_hot; samples 1 and 2) | 5 corners x 2 samples | same | model against the bench's own direct sweep (extracted cell, schematic periphery) |
@@ -134,7 +134,7 @@ I/O bit b uses columns 2b and 2b+1. The search pattern is the checkerboard P(r,c
 While RST_N is low the code is 15 and the regulator starts. After RST_N rises the controller waits
 N_START = 4 cycles, writes P to every word in scope at code 15 and reads it back, writing a failing
 word once more before it raises CAL_ERR. Each trial at code c waits N_SETTLE = 40 cycles (the rail
-settles to a tenth of a step in 317 ns at ss_hot, the slowest corner), then writes ~P, reads it,
+settles to a tenth of a step in 333 ns at ss_hot, the slowest corner), then writes ~P, reads it,
 writes P and reads it, all at code c. A binary search over the codes finds c*, the lowest passing code, in four
 trials, with a fifth at code 15 only when all four failed. The lock is code 0 for c* = 0, c* + 1
 otherwise, and code 15 with CAL_ERR when c* = 15 or nothing passed. The lock holds only near the

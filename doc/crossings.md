@@ -18,17 +18,17 @@ cell, precharge and array extracted. You can repeat them with `make crossings`, 
 
 The regulator's figures are from `signoff sim crossings/crossings.toml reg_loop reg_step reg_start
 --corner ss_cold_high,ff_hot_low,ss_passive_bcs,ff_passive_wcs --samples 0` with the present 0.45 pF
-and 50 kOhm compensation, and the others from the same command with rsnm, sa_offset and leakage
+and 55 kOhm compensation, and the others from the same command with rsnm, sa_offset and leakage
 (schematic regulator and sense amplifier, extracted cell and array).
 
 | figure | limit | ss_cold_high | ff_hot_low | ss_passive_bcs | ff_passive_wcs |
 |---|---|---|---|---|---|
-| reg_loop.pm_deg, worst code | >= 50 deg | 59.41 | 53.93 | 54.02 | 90.10 |
-| reg_step.t_settle_ns | <= 300 ns | 161.2 | 197.7 | 142.9 | 257.5 |
-| reg_step.t_settle_tenth_ns, to 2.5 mV | <= 400 ns (N_SETTLE) | 178.8 | 256.4 | 181.5 | 291.2 |
+| reg_loop.pm_deg, worst code | >= 50 deg | 58.86 | 54.92 | 54.14 | 90.67 |
+| reg_step.t_settle_ns | <= 300 ns | 159.5 | 207.0 | 152.4 | 260.5 |
+| reg_step.t_settle_tenth_ns, to 2.5 mV | <= 400 ns (N_SETTLE) | 185.0 | 267.4 | 193.0 | 295.3 |
 | reg_step.step_min_mv / step_max_mv | 12.5 to 30 mV | 24.90 / 25.33 | 18.94 / 25.18 | 21.32 / 24.88 | 19.06 / 26.33 |
 | reg_step.level_error_mv (project row) | <= 15 mV | 13.81 | 8.77 | **15.08** | **120.85** |
-| reg_start.t_start_ns | <= 1000 ns | 180.4 | 200.6 | 223.1 | 177.7 |
+| reg_start.t_start_ns | <= 1000 ns | 191.8 | 208.6 | 232.2 | 182.4 |
 | rsnm.rsnm_mv, nominal cell | >= 120 mV | 402.88 | 175.04 | 283.35 | 262.23 |
 | sa_offset.sae_to_dout_ns | <= 0.4 ns (budget) | 0.200 | 0.213 | 0.323 | 0.155 |
 | leakage.i_array_ua | <= 1 uA | 0.00089 | 0.30725 | 0.00029 | 0.34859 |

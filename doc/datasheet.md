@@ -114,12 +114,12 @@ With the port latches, read access (clock edge to sense output) is 1.32 ns at tt
 
 ## Power-up search
 
-While RST_N is low the code is 15 (0.975 V) and the regulator starts, which takes at most 348 ns
+While RST_N is low the code is 15 (0.975 V) and the regulator starts, which takes at most 360 ns
 (reg_start at ss_hot), well inside the 1 us that RST_N stays low. After RST_N rises the controller
 waits N_START = 4 cycles, then writes P to every word in scope at code 15 and reads it back. A word
 that fails is written once more, and a second failure raises CAL_ERR. Each trial at code c waits
 N_SETTLE = 40 cycles for the rail to settle, then writes ~P, reads it, writes P and reads it, all at
-code c. N_SETTLE covers the slowest settling to a tenth of a step, 317.1 ns at ss_hot (reg_step,
+code c. N_SETTLE covers the slowest settling to a tenth of a step, 333.2 ns at ss_hot (reg_step,
 schematic). A binary search
 finds c*, the lowest passing code, in four trials, with a fifth at code 15 only when all four failed.
 The lock is code 0 for c* = 0 and c* + 1 otherwise. When c* = 15 or nothing passed, the code stays 15
@@ -236,9 +236,9 @@ signoff/pending with its reason.
 | analog_power | <= 0.6 mW | 0.266 mW | tt, no mismatch | macro view | moswlvm |
 | rsnm | >= 120 mV, mean - 3 sigma | 132.5 mV | fs_hot, 30 samples | extracted cell | sram_cell |
 | array_leakage | <= 1 uA | 0.349 uA | ff_hot | extracted array | sram_array |
-| reg_phase_margin | >= 50 deg | 57.0 deg | fs_hot | schematic | moswlvm |
-| reg_settling | <= 300 ns | 249.9 ns | ss_hot | schematic | moswlvm |
-| reg_startup | <= 1000 ns | 348.0 ns | ss_hot | schematic | moswlvm |
+| reg_phase_margin | >= 50 deg | 57.6 deg | tt | schematic | moswlvm |
+| reg_settling | <= 300 ns | 263.2 ns | ss_hot | schematic | moswlvm |
+| reg_startup | <= 1000 ns | 359.6 ns | ss_hot | schematic | moswlvm |
 | model_agreement | <= 30 mV | 6.65 mV (sf_cold, sample 1) | 5 corners x 2 samples | model against its own direct sweep (extracted cell, schematic periphery) | moswlvm |
 | logic_bench | 0 failures | 0 of 5374 checks | no corner | logic in Icarus | moswlvm |
 | logic_reset | 0 unknown outputs | 0 | no corner | logic in Icarus | moswlvm |

@@ -166,12 +166,18 @@ reg_loop decks at the six corners gave these trials:
 
 A wider pass raises the gate and the loop gain at the top codes, but it needs a higher gate at ff_hot
 code 0, where the OTA is already out of range, so it worsens that listed level miss by more than a
-tenth and was left out. A higher Rz slows the creep. Cc is now 0.45 pF with a 50 kOhm Rz. Cc sets no
-DC level, so every level, the power and the EXT_WL current are unchanged. Over the six corners
-(`signoff sim signoff/moswlvm.toml reg_step reg_loop reg_start`, schematic) the worst step settles in
-137.1 to 249.9 ns, to a tenth of a step in 149.5 to 317.1 ns, the phase margin is 56.99 deg at
-fs_hot and above elsewhere, and the start takes 94.2 to 348.0 ns. The 15-to-0 step dips further below
-its level before it settles (518.8 mV against 533.8 mV at ss_cold), inside the settling time.
+tenth and was left out. A higher Rz slows the creep. Cc of 0.45 pF with 50 kOhm settled fastest for
+its margin, but the macro run at tt without mismatch then stopped with "timestep too small" at
+591.886 ns, after the sense enable of the first trial's read, with "node vdd is nan" under ngdebug.
+Copies of that deck stopped at the same instant with 0.45 to 0.46 pF and 50 to 52 kOhm, and also with
+the old compensation once the slow step guard read the latched acc (acc_i) in place of the mux side,
+so the stop is the numerical one that the Macro bench notes describe, not a fault of the loop. With
+0.45 pF and 55 kOhm, 0.45 pF and 45 kOhm, or 0.4 pF and 55 kOhm the same deck ran to its end. Cc is
+now 0.45 pF and Rz stays at 55 kOhm. Cc sets no DC level, so every level, the power and the EXT_WL
+current are unchanged. Over the six corners (`signoff sim signoff/moswlvm.toml reg_step reg_loop
+reg_start`, schematic) the worst step settles in 130.5 to 263.2 ns, to a tenth of a step in 143.8 to
+333.2 ns, the phase margin is 57.58 deg at tt and more elsewhere, and the start takes 85.3 to 359.6
+ns. The 15-to-0 step dips further below its level before it settles, inside the settling time.
 
 ## Word-line driver and replica
 
