@@ -105,12 +105,13 @@ xdut vdd 0 vref clk rst_n addr4 addr3 addr2 addr1 addr0 din7 din6 din5 din4 din3
 * regeneration can diverge, and every shorter retry starts from the diverged iterate. The guard
 * bounds the step to about 100 ps while the clock is high in an access cycle, so no step runs
 * from a quiet stretch across the sense enable or a cell's flip, and to about 20 ps while the
-* sense enable is up and an output latch has not resolved, or while a cell of row 15 is between
-* its rails. adc_bridge inputs read the nodes without loading them or adding to the matrix.
-aguard_h [clk xdut.acc_m
+* sense enable is up and an output latch has not resolved, while a cell of row 15 is between its
+* rails, or while the controller's outputs arrive in an access cycle. adc_bridge inputs read the
+* nodes without loading them or adding to the matrix.
+aguard_h [clk xdut.acc_m xdut.acc_i
 + xdut.xol0.s xdut.xol0.sb xdut.xol1.s xdut.xol1.sb xdut.xol2.s xdut.xol2.sb xdut.xol3.s xdut.xol3.sb
 + xdut.xol4.s xdut.xol4.sb xdut.xol5.s xdut.xol5.sb xdut.xol6.s xdut.xol6.sb xdut.xol7.s xdut.xol7.sb
-+ ] [g_clk g_acc
++ ] [g_clk g_acc g_acci
 + g_ol0s g_ol0sb g_ol1s g_ol1sb g_ol2s g_ol2sb g_ol3s g_ol3sb
 + g_ol4s g_ol4sb g_ol5s g_ol5sb g_ol6s g_ol6sb g_ol7s g_ol7sb
 + ] guard_half
@@ -129,6 +130,18 @@ aguard_l [xdut.sae
 * a sense enable on its way up, a storage node off its rail
 .model guard_low adc_bridge in_low={0.15*vdd} in_high={0.15*vdd} rise_delay=1p fall_delay=1p
 aguard_acc [g_clk g_acc] g_slow guard_and
+
+* controller outputs arriving in an access cycle
+* The routed outputs reach their bridges 1.2 to 1.9 ns after the edge and switch the output
+* buffers and input muxes. The fast guard covers 1.4 to 2.1 ns after the edge, because a step
+* from there across the mux edges has left NaN in the iterate at tt.
+aguard_late g_clk g_clk_late guard_late
+.model guard_late d_buffer rise_delay=1.4n fall_delay=1.4n
+aguard_later g_clk g_clk_later guard_later
+.model guard_later d_buffer rise_delay=2.1n fall_delay=2.1n
+aguard_latern g_clk_later g_clk_latern guard_not
+.model guard_not d_inverter rise_delay=1p fall_delay=1p
+aguard_out [g_clk_late g_clk_latern g_acci] g_out guard_and
 aguard_ol0 [g_ol0s g_ol0sb] g_olu0 guard_and
 aguard_ol1 [g_ol1s g_ol1sb] g_olu1 guard_and
 aguard_ol2 [g_ol2s g_ol2sb] g_olu2 guard_and
@@ -155,7 +168,7 @@ aguard_c14 [g_c14q g_c14qb] g_cm14 guard_and
 aguard_c15 [g_c15q g_c15qb] g_cm15 guard_and
 aguard_olu [g_olu0 g_olu1 g_olu2 g_olu3 g_olu4 g_olu5 g_olu6 g_olu7] g_olu guard_or
 aguard_sa [g_sae g_olu] g_sa guard_and
-aguard_fast [g_sa
+aguard_fast [g_sa g_out
 + g_cm0 g_cm1 g_cm2 g_cm3 g_cm4 g_cm5 g_cm6 g_cm7
 + g_cm8 g_cm9 g_cm10 g_cm11 g_cm12 g_cm13 g_cm14 g_cm15
 + ] g_fast guard_or

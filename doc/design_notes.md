@@ -400,6 +400,19 @@ clean-clone CI of bdbf1ee, with the stall rule below and the other benches on 8 
 out, and a run with mismatch took 820 to 1037 s (the CI of cf340ee: 747 to 862 s for the six that
 finished) and the run without mismatch 663 s.
 
+**A step across the controller's output edges left NaN.** With the regulator's Miller capacitor at
+0.45 pF, the macro run at tt without mismatch stopped with "timestep too small" at 591.886 ns, 1.84
+ns after a rising edge in a read, and in the clean-clone CI of d7d3461 tt sample 2 stopped at
+1.572 us, 1.83 ns after an edge. A copy of the first deck with more nodes saved showed the sense
+amplifiers and output latches resolved and the word line falling, while the controller's write
+enable had just arrived (wr_c at VDD) and the input mux's output (wr_m) was at 0.36 V on its way up.
+The steps before it were 13 to 65 ps, and ngdebug reported node vdd as NaN. The routed controller
+outputs reach their bridges 1.2 to 1.9 ns after the edge and switch the output buffers and input
+muxes, and no guard window covered that. The fast guard now also runs from 1.4 to 2.1 ns after each
+rising edge of an access cycle, taken from acc after its latch (acc_i), and the same deck ran past
+its stop. The copy of the tt sample-2 deck, rerun alone, went past 1.572 us twice without the new
+window, so that stop does not repeat on its own.
+
 **The ff_hot sweep ran out of levels.** With every run finishing, both ff_hot runs spent twelve
 sweep levels (582 and 608 s of CPU) while the rail fell 9.2 mV for 32.5 mV of VREF and every cell
 passed (the regulator's level error at ff_hot). The sweep now ends after three coarse levels when
