@@ -43,35 +43,37 @@ Each figure names the run that made it and its view: the periphery and regulator
 the bit cell, precharge and array are drawn and extracted wherever a bench holds them. Only
 `signoff run` signs a figure off. `make bench BENCH=NAME CORNER=C` repeats one run.
 
-Macro figures are from the clean-clone `.ci/run` of commit bdbf1ee, whose `signoff run
-signoff/moswlvm.toml` ran the 13
-macro runs that the locked rows need, with the other benches, on 8 cores. The periphery and regulator are schematic,
-and the cell and precharge are extracted. Every run finished: the bench now holds a step guard
-(benches/step_guard.spice, doc/design_notes.md, Macro bench) that bounds the time step while the
-clock is high in an access cycle and while a sense stage or a cell regenerates, where six of the
-twelve runs with mismatch had stopped with "timestep too small". A dash is a run that gives no
-figure. The runs are listed in the order tt (no mismatch), tt 1, tt 2, ss_cold 1, ss_cold 2,
-ss_hot 1, ss_hot 2, ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
+Macro figures are from the clean-clone `.ci/run` of commit bb2fff0, whose `signoff run
+signoff/moswlvm.toml` runs the 13 macro runs that the locked rows need, with the other benches, on 8
+cores. The periphery and regulator are schematic, and the cell and precharge are extracted. The
+bench holds a step guard (benches/step_guard.spice, doc/design_notes.md, Macro bench) that bounds
+the time step while the clock is high in an access cycle, while the controller's outputs arrive in
+an access cycle, and while a sense stage or a cell regenerates. When this table was written, eight
+of the 13 runs had finished and the other five (ss_hot 1 and 2, sf_cold 2, fs_hot 1 and 2) were
+still running, so their entries are marked "running". A dash is a run that gives no figure. The
+runs are listed in the order tt (no mismatch), tt 1, tt 2, ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2,
+ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 
 | row | figure | limit | result | view |
 |---|---|---|---|---|
 | function_tt | macro.bit_errors | 0 | 0 | extracted cell, schematic periphery |
-| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.266 mW | same |
-| function | macro.bit_errors | 0 | 0 in all twelve runs with mismatch (the row names ten, without ss_hot) | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 36.5, 36.6, 32.1, 36.3, (41.8, 21.0), -, -, 26.1, 48.6, 27.1, 34.3 mV (unmet at ff_hot: the rail does not follow VREF; the row does not name ss_hot) | same |
-| read_access | macro.t_read_ns | <= 3.5 ns | 2.08 and 1.97 ns at ss_cold, 2.10 and 2.03 ns at ss_hot (1.32 ns at tt) | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.3, 90.0, 80.0, 105.3, 90.4, 85.8, 71.3, 101.7, 99.5, 101.4, 94.4, 85.6, 75.6 mV | same |
+| analog_power | macro.p_analog_mw | <= 0.6 mW | 0.267 mW | same |
+| function | macro.bit_errors | 0 | 0 in the seven finished runs with mismatch (the row names ten, without ss_hot) | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 34.5, 36.9, 32.1, 34.3, (running, running), -, -, 26.4, running, running, running mV (unmet at ff_hot: the rail does not follow VREF; the row does not name ss_hot) | same |
+| read_access | macro.t_read_ns | <= 3.5 ns | 2.07 and 1.96 ns at ss_cold, ss_hot running (1.32 ns at tt) | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.4, 90.0, 80.0, 105.1, 89.1, running, running, 101.7, 99.5, 101.4, running, running, running mV | same |
 | input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4657 ps | same |
-| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.108 to 0.301 ns | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.110 to 0.219 ns | same |
 
-In every run the search outputs reached the port latches at least 8.24 ns before they closed and
-held 1.03 ns after, the user port had at least 4.78 ns of setup and 4.92 ns of hold as the bench
-drives it, and the latches reopened 140 to 372 ps after the later of WLEN and WE_P. Both ff_hot
-sweeps ended after three levels, where the rail had followed VREF by 3.3 and 3.2 mV of the 7.5 mV
-asked. A run with mismatch took 820 to 1037 s of CPU (search 575 to 756 s, user test 55 to 77 s,
-sweep 141 to 335 s) and the run without mismatch 663 s, under the CI's full load, against the 600 s
-budgeted (signoff/pending, macro_budget). `signoff sim signoff/moswlvm.toml macro` on the tree of
-f31117d before its sweep stall rule, with 13 runs at once on 8 cores, gave the same figures.
+In the finished runs the search outputs reached the port latches at least 8.24 ns before they
+closed and held 1.04 ns after, the user port had at least 4.78 ns of setup and 4.92 ns of hold as
+the bench drives it, and the latches reopened 140 to 372 ps after the later of WLEN and WE_P. Both
+ff_hot sweeps ended after three levels, where the rail had followed VREF by 3.3 and 3.25 mV of the
+7.5 mV asked. The host gave each process 55 to 63 % of a core during this CI, and a run with
+mismatch took 1986 to 2813 s of CPU (search 1681 to 1953 s, user test 79 to 242 s, sweep 214 to
+680 s) and the run without mismatch 1790 s, against the 600 s budgeted (signoff/pending,
+macro_budget). The run without mismatch made 22,761 time points, against 20,365 without the guard
+window on the controller's outputs.
 
 The other rows, from the runs named beside them:
 
@@ -92,17 +94,19 @@ The other rows, from the runs named beside them:
 | logic_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.086 ns (fast) | same | same | same |
 | logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
-The `.ci/run` of bdbf1ee on a clean clone with an empty HOME finished after 3121 s on 8 cores (52
-minutes wall) and printed 366.6 CPU minutes: 276 tests passed, sram_cell and sram_array ended SIGNOFF
-PASS, and moswlvm ended SIGNOFF OPEN (19 of 21 spec items passed; cal_margin, with no figure at
-ff_hot, and reg_level are on the pending list; both planted faults caught). A model run took 13 to
-14 minutes (fit 209 to 254 s of CPU, direct sweep 542 to 625 s). A second clean-clone `.ci/run`, of
-ae43910 (documents and signoff/pending only after bdbf1ee), exited 0 after 3128 s and 365.8 CPU
-minutes with the same figures and verdicts; its macro runs with mismatch took 803 to 1044 s of CPU
-and the run without mismatch 661 s. The table above of the other rows is from
-the CI of 2b110b0, whose benches have not changed since; the CI of bdbf1ee gave the same worst
-figure for each of them (report.json). reg_ext_current (project row, EXT_WL high): 0.0005 to 0.323 uA over the five corners (CI of
-2b110b0, schematic).
+The `.ci/run` of bb2fff0 on a clean clone with an empty HOME passed its 279 tests and was still in
+`signoff run signoff/moswlvm.toml` when this was written, about 50 minutes after it started, with
+the host giving each process 55 to 63 % of a core. The `.ci/run` of bdbf1ee, before the regulator's
+Miller capacitor went from 0.5 to 0.45 pF and before the guard window on the controller's outputs,
+finished after 3121 s on 8 cores (52 minutes wall) and printed 366.6 CPU minutes: 276 tests passed,
+sram_cell and sram_array ended SIGNOFF PASS, and moswlvm ended SIGNOFF OPEN (19 of 21 spec items
+passed; cal_margin, with no figure at ff_hot, and reg_level on the pending list; both planted faults
+caught). A model run took 13 to 14 minutes there (fit 209 to 254 s of CPU, direct sweep 542 to
+625 s). The regulator rows of the table above are from `signoff sim` at the six corners on the
+present regulator, and the CI of bb2fff0 gave the same figures at every corner that it had run.
+The other rows are from the CI of 2b110b0, whose benches have not changed since; the CI of bdbf1ee
+gave the same worst figure for each of them (report.json). reg_ext_current (project row, EXT_WL
+high): 0.0005 to 0.323 uA over the five corners (CI of 2b110b0, schematic).
 
 The controller's flow (flow/run_flow.py, the kit's stock OpenROAD flow with its slow and fast
 Liberty, 100 MHz) places 458 cells on a 24,787 um2 die (14,747 um2 core) and routes them without a

@@ -410,8 +410,8 @@ The steps before it were 13 to 65 ps, and ngdebug reported node vdd as NaN. The 
 outputs reach their bridges 1.2 to 1.9 ns after the edge and switch the output buffers and input
 muxes, and no guard window covered that. The fast guard now also runs from 1.4 to 2.1 ns after each
 rising edge of an access cycle, taken from acc after its latch (acc_i), and the same deck ran past
-its stop. The copy of the tt sample-2 deck, rerun alone, went past 1.572 us twice without the new
-window, so that stop does not repeat on its own.
+its stop. The copy of the tt sample-2 deck, rerun beside the CI, went past 1.572 us twice without
+the new window, so that stop does not repeat on its own.
 
 **The ff_hot sweep ran out of levels.** With every run finishing, both ff_hot runs spent twelve
 sweep levels (582 and 608 s of CPU) while the rail fell 9.2 mV for 32.5 mV of VREF and every cell
