@@ -48,9 +48,9 @@ signoff/moswlvm.toml` runs the 13 macro runs that the locked rows need, with the
 cores. The periphery and regulator are schematic, and the cell and precharge are extracted. The
 bench holds a step guard (benches/step_guard.spice, doc/design_notes.md, Macro bench) that bounds
 the time step while the clock is high in an access cycle, while the controller's outputs arrive in
-an access cycle, and while a sense stage or a cell regenerates. When this table was written, eight
-of the 13 runs had finished and the other five (ss_hot 1 and 2, sf_cold 2, fs_hot 1 and 2) were
-still running, so their entries are marked "running". A dash is a run that gives no figure. The
+an access cycle, and while a sense stage or a cell regenerates. When this table was written, 12 of
+the 13 runs had finished and sf_cold 2 was still in its sweep, so its entries are marked "running".
+A dash is a run that gives no figure. The
 runs are listed in the order tt (no mismatch), tt 1, tt 2, ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2,
 ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 
@@ -58,20 +58,20 @@ ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 |---|---|---|---|---|
 | function_tt | macro.bit_errors | 0 | 0 | extracted cell, schematic periphery |
 | analog_power | macro.p_analog_mw | <= 0.6 mW | 0.267 mW | same |
-| function | macro.bit_errors | 0 | 0 in the seven finished runs with mismatch (the row names ten, without ss_hot) | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 34.5, 36.9, 32.1, 34.3, (running, running), -, -, 26.4, running, running, running mV (unmet at ff_hot: the rail does not follow VREF; the row does not name ss_hot) | same |
-| read_access | macro.t_read_ns | <= 3.5 ns | 2.07 and 1.96 ns at ss_cold, ss_hot running (1.32 ns at tt) | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.4, 90.0, 80.0, 105.1, 89.1, running, running, 101.7, 99.5, 101.4, running, running, running mV | same |
+| function | macro.bit_errors | 0 | 0 in the eleven finished runs with mismatch (the row names ten, without ss_hot) | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 34.5, 36.9, 32.1, 34.3, (39.8, 21.1), -, -, 26.4, running, 27.3, 34.5 mV (unmet at ff_hot: the rail does not follow VREF; the row does not name ss_hot) | same |
+| read_access | macro.t_read_ns | <= 3.5 ns | 2.07 and 1.96 ns at ss_cold, 2.09 and 2.02 ns at ss_hot (1.32 ns at tt) | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.4, 90.0, 80.0, 105.1, 89.1, 85.6, 71.6, 101.7, 99.5, 101.4, running, 86.2, 75.1 mV | same |
 | input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4657 ps | same |
-| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.110 to 0.219 ns | same |
+| wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.110 to 0.301 ns | same |
 
 In the finished runs the search outputs reached the port latches at least 8.24 ns before they
 closed and held 1.04 ns after, the user port had at least 4.78 ns of setup and 4.92 ns of hold as
 the bench drives it, and the latches reopened 140 to 372 ps after the later of WLEN and WE_P. Both
 ff_hot sweeps ended after three levels, where the rail had followed VREF by 3.3 and 3.25 mV of the
 7.5 mV asked. The host gave each process 55 to 63 % of a core during this CI, and a run with
-mismatch took 1986 to 2813 s of CPU (search 1681 to 1953 s, user test 79 to 242 s, sweep 214 to
-680 s) and the run without mismatch 1790 s, against the 600 s budgeted (signoff/pending,
+mismatch took 1986 to 2927 s of CPU (search 1681 to 1973 s, user test 79 to 242 s, sweep 214 to
+880 s) and the run without mismatch 1790 s, against the 600 s budgeted (signoff/pending,
 macro_budget). The run without mismatch made 22,761 time points, against 20,365 without the guard
 window on the controller's outputs.
 
@@ -95,8 +95,9 @@ The other rows, from the runs named beside them:
 | logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
 The `.ci/run` of bb2fff0 on a clean clone with an empty HOME passed its 279 tests and was still in
-`signoff run signoff/moswlvm.toml` when this was written, about 50 minutes after it started, with
-the host giving each process 55 to 63 % of a core. The `.ci/run` of bdbf1ee, before the regulator's
+`signoff run signoff/moswlvm.toml` when this was written, 90 minutes after it started, with 12 of
+its 13 macro runs finished and its model runs under way, on a host that gave each process 55 to
+63 % of a core. The `.ci/run` of bdbf1ee, before the regulator's
 Miller capacitor went from 0.5 to 0.45 pF and before the guard window on the controller's outputs,
 finished after 3121 s on 8 cores (52 minutes wall) and printed 366.6 CPU minutes: 276 tests passed,
 sram_cell and sram_array ended SIGNOFF PASS, and moswlvm ended SIGNOFF OPEN (19 of 21 spec items

@@ -109,9 +109,8 @@ the edge, on the controller's tog output. They have not been measured again.
 | word line falls | 2.07 ns | 5.52 ns |
 
 With the port latches, read access (clock edge to sense output) is 1.32 ns at tt without mismatch
-and 2.07 and 1.96 ns at ss_cold (1.08 V, -20 C, two mismatch samples) in the clean-clone CI run of
-bb2fff0, and 2.10 and 2.03 ns at ss_hot (1.08 V, 85 C) in that of bdbf1ee, before the regulator's
-Miller capacitor went from 0.5 to 0.45 pF, against the specification's 3.5 ns.
+and 2.07 and 1.96 ns at ss_cold (1.08 V, -20 C, two mismatch samples) and 2.09 and 2.02 ns at
+ss_hot (1.08 V, 85 C) against the specification's 3.5 ns, in the clean-clone CI run of bb2fff0.
 
 ## Power-up search
 
@@ -222,8 +221,8 @@ compared with theirs. At tt the fit gives thr0 = 720.6 mV, s_PG = 1.03, s_PU = -
 
 ## Results
 
-The macro rows below are from the finished runs of the clean-clone CI run of commit bb2fff0 (eight
-of 13 when this was written) and, where named, from that of bdbf1ee, which ended SIGNOFF OPEN on rows
+The macro rows below are from the finished runs of the clean-clone CI run of commit bb2fff0 (12 of
+13 when this was written, sf_cold sample 2 still running) and, where named, from that of bdbf1ee, which ended SIGNOFF OPEN on rows
 that are listed as open, with sram_cell and sram_array at SIGNOFF PASS. The regulator rows are from
 `signoff sim` at the six corners on the present regulator, and the others from the CI of bdbf1ee. A macro row is simulated on the macro view, which holds the
 extracted bit cell and precharge and a schematic periphery. A row shown as unmet is listed in
@@ -232,9 +231,9 @@ signoff/pending with its reason.
 | row | limit | worst figure | corner | view | run |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt, no mismatch | macro view | moswlvm |
-| function | 0 bit errors | 0 | tt, ss_cold, ff_hot and sf_cold sample 1 (bb2fff0); every run of bdbf1ee | macro view | moswlvm |
-| cal_margin | 10 to 55 mV | unmet at ff_hot (no figure: the rail does not follow VREF); 26.4 to 36.9 mV at tt, ss_cold and sf_cold sample 1 (bb2fff0) | 5 corners x 2 samples | macro view | moswlvm |
-| read_access | <= 3.5 ns | 2.10 ns (bdbf1ee); 2.07 ns at ss_cold (bb2fff0) | ss_hot, sample 1 | macro view | moswlvm |
+| function | 0 bit errors | 0 | every corner and sample but sf_cold sample 2 (bb2fff0); every run of bdbf1ee | macro view | moswlvm |
+| cal_margin | 10 to 55 mV | unmet at ff_hot (no figure: the rail does not follow VREF); 26.4 to 36.9 mV at the other corners (bb2fff0) | 5 corners x 2 samples | macro view | moswlvm |
+| read_access | <= 3.5 ns | 2.09 ns | ss_hot, sample 1 | macro view | moswlvm |
 | analog_power | <= 0.6 mW | 0.267 mW | tt, no mismatch | macro view | moswlvm |
 | rsnm | >= 120 mV, mean - 3 sigma | 132.5 mV | fs_hot, 30 samples | extracted cell | sram_cell |
 | array_leakage | <= 1 uA | 0.349 uA | ff_hot | extracted array | sram_array |
@@ -250,9 +249,9 @@ signoff/pending with its reason.
 | sense_offset (stretch) | <= 8 mV, sigma | 5.05 mV | tt, 30 samples | schematic | moswlvm |
 | fail_bits_64k (stretch) | <= 0.1 | unmet: 2.51 | sf_cold, sample 1 (0.49 in sample 2, 0.0010 to 0.0048 at the other corners) | model | moswlvm |
 | reg_level (project) | <= 15 mV | unmet: 74.2 mV (23.9 mV at sf_cold, 15.8 mV at ss_hot, 11.4 to 12.4 mV elsewhere) | ff_hot | schematic | moswlvm |
-| sense_split (project) | >= 50.3 mV | 71.3 mV (bdbf1ee); 80.0 mV at tt sample 2 (bb2fff0) | ss_hot, sample 2 | macro view | moswlvm |
+| sense_split (project) | >= 50.3 mV | 71.6 mV | ss_hot, sample 2 | macro view | moswlvm |
 | input_interlock (project) | >= 50 ps | 4083 ps (bb2fff0) | ss_cold, sample 1 | macro view | moswlvm |
-| wl_rise (project) | <= 1 ns | 0.30 ns (bdbf1ee); 0.22 ns at ss_cold sample 2 (bb2fff0) | fs_hot, sample 1 | macro view | moswlvm |
+| wl_rise (project) | <= 1 ns | 0.30 ns | fs_hot, sample 1 | macro view | moswlvm |
 | reg_ext_current (project) | <= 1 uA | 0.32 uA | ff_hot | schematic | moswlvm |
 
 The regulator level misses its row at ff_hot and sf_cold, because the five-transistor OTA's output
