@@ -48,9 +48,9 @@ signoff/moswlvm.toml` runs the 13 macro runs that the locked rows need, with the
 cores. The periphery and regulator are schematic, and the cell and precharge are extracted. The
 bench holds a step guard (benches/step_guard.spice, doc/design_notes.md, Macro bench) that bounds
 the time step while the clock is high in an access cycle, while the controller's outputs arrive in
-an access cycle, and while a sense stage or a cell regenerates. When this table was written, 12 of
-the 13 runs had finished and sf_cold 2 was still in its sweep, so its entries are marked "running".
-A dash is a run that gives no figure. The
+an access cycle, and while a sense stage or a cell regenerates. 12 of the 13 runs finished, and
+sf_cold 2 was ended in its sweep by the bench's wall-time limit of 50 minutes (now 100 minutes), so
+its entries are marked "ended". A dash is a run that gives no figure. The
 runs are listed in the order tt (no mismatch), tt 1, tt 2, ss_cold 1, ss_cold 2, ss_hot 1, ss_hot 2,
 ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 
@@ -59,9 +59,9 @@ ff_hot 1, ff_hot 2, sf_cold 1, sf_cold 2, fs_hot 1, fs_hot 2.
 | function_tt | macro.bit_errors | 0 | 0 | extracted cell, schematic periphery |
 | analog_power | macro.p_analog_mw | <= 0.6 mW | 0.267 mW | same |
 | function | macro.bit_errors | 0 | 0 in the eleven finished runs with mismatch (the row names ten, without ss_hot) | same |
-| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 34.5, 36.9, 32.1, 34.3, (39.8, 21.1), -, -, 26.4, running, 27.3, 34.5 mV (unmet at ff_hot: the rail does not follow VREF; the row does not name ss_hot) | same |
+| cal_margin | macro.wl_margin_mv | 10 to 55 mV | 34.5, 36.9, 32.1, 34.3, (39.8, 21.1), -, -, 26.4, ended, 27.3, 34.5 mV (unmet at ff_hot: the rail does not follow VREF; the row does not name ss_hot) | same |
 | read_access | macro.t_read_ns | <= 3.5 ns | 2.07 and 1.96 ns at ss_cold, 2.09 and 2.02 ns at ss_hot (1.32 ns at tt) | same |
-| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.4, 90.0, 80.0, 105.1, 89.1, 85.6, 71.6, 101.7, 99.5, 101.4, running, 86.2, 75.1 mV | same |
+| sense_split (project) | macro.split_min_mv | >= 50.3 mV | 97.4, 90.0, 80.0, 105.1, 89.1, 85.6, 71.6, 101.7, 99.5, 101.4, ended, 86.2, 75.1 mV | same |
 | input_interlock (project) | macro.interlock_margin_ps | >= 50 ps | 4083 to 4657 ps | same |
 | wl_rise (project) | macro.wl_rise_lowest_ns | <= 1 ns | 0.110 to 0.301 ns | same |
 
@@ -95,9 +95,9 @@ The other rows, from the runs named beside them:
 | logic_route | flow.violations | 0 | 0 | routed layout | same | same |
 
 The `.ci/run` of bb2fff0 on a clean clone with an empty HOME passed its 279 tests and was still in
-`signoff run signoff/moswlvm.toml` when this was written, 90 minutes after it started, with 12 of
-its 13 macro runs finished and its model runs under way, on a host that gave each process 55 to
-63 % of a core. The `.ci/run` of bdbf1ee, before the regulator's
+`signoff run signoff/moswlvm.toml` when this was written, 95 minutes after it started, with 12 of
+its 13 macro runs finished, sf_cold sample 2 ended by the 50-minute limit and its model runs under
+way, on a host that gave each process 55 to 63 % of a core. The `.ci/run` of bdbf1ee, before the regulator's
 Miller capacitor went from 0.5 to 0.45 pF and before the guard window on the controller's outputs,
 finished after 3121 s on 8 cores (52 minutes wall) and printed 366.6 CPU minutes: 276 tests passed,
 sram_cell and sram_array ended SIGNOFF PASS, and moswlvm ended SIGNOFF OPEN (19 of 21 spec items

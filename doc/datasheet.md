@@ -222,7 +222,7 @@ compared with theirs. At tt the fit gives thr0 = 720.6 mV, s_PG = 1.03, s_PU = -
 ## Results
 
 The macro rows below are from the finished runs of the clean-clone CI run of commit bb2fff0 (12 of
-13 when this was written, sf_cold sample 2 still running) and, where named, from that of bdbf1ee, which ended SIGNOFF OPEN on rows
+13, sf_cold sample 2 ended in its sweep by the bench's wall-time limit) and, where named, from that of bdbf1ee, which ended SIGNOFF OPEN on rows
 that are listed as open, with sram_cell and sram_array at SIGNOFF PASS. The regulator rows are from
 `signoff sim` at the six corners on the present regulator, and the others from the CI of bdbf1ee. A macro row is simulated on the macro view, which holds the
 extracted bit cell and precharge and a schematic periphery. A row shown as unmet is listed in
