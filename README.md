@@ -72,8 +72,8 @@ ff_hot sweeps ended after three levels, where the rail had followed VREF by 3.3 
 7.5 mV asked. The host gave each process 55 to 63 % of a core during this CI, and a run with
 mismatch took 1986 to 2927 s of CPU (search 1681 to 1973 s, user test 79 to 242 s, sweep 214 to
 880 s) and the run without mismatch 1790 s, against the 600 s budgeted (signoff/pending,
-macro_budget). The run without mismatch made 22,761 time points, against 20,365 without the guard
-window on the controller's outputs.
+macro_budget). The run without mismatch made 22,761 time points, against 20,365 in the clean-clone
+CI of d7d3461, before the guard window on the controller's outputs.
 
 The other rows, from the runs named beside them:
 
