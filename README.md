@@ -97,7 +97,9 @@ The other rows, from the runs named beside them:
 The `.ci/run` of bb2fff0 on a clean clone with an empty HOME passed its 279 tests and was still in
 `signoff run signoff/moswlvm.toml` when this was written, 95 minutes after it started, with 12 of
 its 13 macro runs finished, sf_cold sample 2 ended by the 50-minute limit and its model runs under
-way, on a host that gave each process 55 to 63 % of a core. The `.ci/run` of bdbf1ee, before the regulator's
+way, on a host that gave each process 55 to 63 % of a core. On a clean clone of 4df62af (the same circuits and
+benches, with the macro bench's wall-time limit at 100 minutes) `make test` passed its 279 tests
+and `signoff run` ended SIGNOFF PASS for sram_cell and sram_array; moswlvm was not run again. The `.ci/run` of bdbf1ee, before the regulator's
 Miller capacitor went from 0.5 to 0.45 pF and before the guard window on the controller's outputs,
 finished after 3121 s on 8 cores (52 minutes wall) and printed 366.6 CPU minutes: 276 tests passed,
 sram_cell and sram_array ended SIGNOFF PASS, and moswlvm ended SIGNOFF OPEN (19 of 21 spec items
